@@ -1,0 +1,424 @@
+// eggwake calibration logic
+
+`timescale 1ns/1ps
+
+module eggwake_cal (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       load,
+  input  logic [6:0] f_load,
+  input  logic [6:0] q_load,
+  input  logic [4:0] backoff,
+  input  logic       lim_clk,
+  input  logic       osc_det,
+  output logic       data,
+  output logic [6:0] f_code,
+  output logic [6:0] q_code,
+  output logic       lim_en,
+  output logic       done,
+  output logic       fail,
+  // Complements, because the analog level shifters take both polarities.
+  output logic [6:0] f_code_n,
+  output logic [6:0] q_code_n,
+  output logic       lim_en_n
+);
+
+  // Codes and sequence timing in reference cycles
+  localparam int CODE_MAX        = 127;
+  localparam int F_START         = 64;
+  localparam int BOOT_CYCLES     = 4;
+  localparam int START_WAIT      = 128;
+  localparam int START_TIMEOUT   = 1024;
+  localparam int OSC_RUN         = 16;
+  localparam int SETTLE_CYCLES   = 16;
+  localparam int CLEAR_CYCLES    = 8;
+  localparam int READ_WAIT       = 4;
+  localparam int COARSE_WINDOW   = 16;
+  localparam int COARSE_TARGET   = 80;
+  localparam int COARSE_LAST     = 4;
+  localparam int FINE_WINDOW     = 128;
+  localparam int FINE_TARGET     = 640;
+  localparam int FINE_BELOW      = 8;
+  localparam int Q_COARSE_STEP   = 32;
+  localparam int Q_COARSE_LOOK   = 8;
+  localparam int Q_RISE          = 6;
+  localparam int RECOVER_TIMEOUT = 512;
+  localparam int Q_FINE_STEP     = 128;
+  localparam int Q_FINE_LOOK     = 16;
+  localparam int Q_FINE_MARGIN   = 3;
+  localparam int BACKOFF_CYCLES  = 16;
+  localparam int COUNT_BITS      = 10;
+  localparam int TIMER_BITS      = 11;
+
+  // Sequence states
+  localparam logic [3:0] S_BOOT      = 4'd0;
+  localparam logic [3:0] S_IDLE      = 4'd1;
+  localparam logic [3:0] S_START     = 4'd2;
+  localparam logic [3:0] S_SETTLE    = 4'd3;
+  localparam logic [3:0] S_COUNT     = 4'd4;
+  localparam logic [3:0] S_READ      = 4'd5;
+  localparam logic [3:0] S_Q_COARSE  = 4'd6;
+  localparam logic [3:0] S_Q_RECOVER = 4'd7;
+  localparam logic [3:0] S_Q_FINE    = 4'd8;
+  localparam logic [3:0] S_F_RECOVER = 4'd9;
+  localparam logic [3:0] S_BACKOFF   = 4'd10;
+
+  // Frequency search phases
+  localparam logic [1:0] P_COARSE = 2'd0;
+  localparam logic [1:0] P_FINE   = 2'd1;
+  localparam logic [1:0] P_LOW    = 2'd2;
+  localparam logic [1:0] P_HIGH   = 2'd3;
+
+  // Release reset synchronously
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // Synchronise the asynchronous inputs
+  logic [1:0] osc_sync, start_sync, load_sync;
+  logic       start_last;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      osc_sync   <= 2'b00;
+      start_sync <= 2'b00;
+      load_sync  <= 2'b00;
+      start_last <= 1'b0;
+    end else begin
+      osc_sync   <= {osc_sync[0], osc_det};
+      start_sync <= {start_sync[0], start};
+      load_sync  <= {load_sync[0], load};
+      start_last <= start_sync[1];
+    end
+
+  logic osc_now, start_rise, load_now;
+
+  assign osc_now    = osc_sync[1];
+  assign start_rise = start_sync[1] & ~start_last;
+  assign load_now   = load_sync[1];
+
+  // Keep the recent osc_det history
+  logic [15:0] osc_history;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) osc_history <= '0;
+    else          osc_history <= {osc_history[14:0], osc_now};
+
+  logic osc_steady, osc_coarse_high, osc_fine_low;
+
+  assign osc_steady      = &osc_history[OSC_RUN-1:0];
+  assign osc_coarse_high = &osc_history[Q_COARSE_LOOK-1:0];
+  assign osc_fine_low    = ~|osc_history[Q_FINE_LOOK-1:0];
+
+  // Count limiter edges
+  // The reference domain holds count_clear high between windows, so a stalled
+  // limiter reads zero. Each edge has its own window synchroniser.
+  logic                  count_clear;
+  logic                  window;
+  logic [1:0]            rise_sync, fall_sync;
+  logic [COUNT_BITS-1:0] rise_count, fall_count;
+
+  always_ff @(posedge lim_clk or posedge count_clear)
+    if (count_clear) begin
+      rise_sync  <= 2'b00;
+      rise_count <= '0;
+    end else begin
+      rise_sync <= {rise_sync[0], window};
+      if (rise_sync[1] && !(&rise_count)) rise_count <= rise_count + 1'b1;
+    end
+
+  always_ff @(negedge lim_clk or posedge count_clear)
+    if (count_clear) begin
+      fall_sync  <= 2'b00;
+      fall_count <= '0;
+    end else begin
+      fall_sync <= {fall_sync[0], window};
+      if (fall_sync[1] && !(&fall_count)) fall_count <= fall_count + 1'b1;
+    end
+
+  // Compare the count with its target
+  logic [1:0]            phase;
+  logic [COUNT_BITS:0]   count_total, count_low, target;
+  logic [COUNT_BITS:0]   distance_low, distance_high;
+  logic                  count_keep, count_dead, high_closer;
+
+  assign count_total   = {1'b0, rise_count} + {1'b0, fall_count};
+  assign target        = (phase == P_COARSE) ? (COUNT_BITS+1)'(COARSE_TARGET)
+                                             : (COUNT_BITS+1)'(FINE_TARGET);
+  assign count_keep    = count_total <= target;
+  assign count_dead    = count_total < (target >> 1);
+  assign distance_low  = (count_low > target) ? count_low - target : target - count_low;
+  assign distance_high = (count_total > target) ? count_total - target : target - count_total;
+  assign high_closer   = distance_high < distance_low;
+
+  // Code arithmetic with saturation
+  logic [6:0] f_base, f_step, f_kept, f_next, f_fine_base, f_fine_first, f_result;
+  logic [6:0] q_threshold;
+  logic [7:0] f_next_sum, f_fine_sum, q_raised, q_margin;
+
+  assign f_kept       = count_keep ? f_code : f_base;
+  assign f_next_sum   = {1'b0, f_kept} + {2'b00, f_step[6:1]};
+  assign f_next       = f_next_sum[7] ? 7'(CODE_MAX) : f_next_sum[6:0];
+  assign f_fine_base  = (f_code > 7'(FINE_BELOW)) ? f_code - 7'(FINE_BELOW) : 7'd0;
+  assign f_fine_sum   = {1'b0, f_fine_base} + 8'(FINE_BELOW);
+  assign f_fine_first = f_fine_sum[7] ? 7'(CODE_MAX) : f_fine_sum[6:0];
+  assign f_result     = high_closer ? f_code : f_base;
+  assign q_raised     = {1'b0, q_code} + 8'(Q_RISE);
+  assign q_margin     = {1'b0, q_code} + 8'(Q_FINE_MARGIN);
+
+  // Run the calibration sequence
+  logic [3:0]            state;
+  logic [TIMER_BITS-1:0] timer;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      state       <= S_BOOT;
+      timer       <= '0;
+      phase       <= P_COARSE;
+      f_code      <= 7'(F_START);
+      q_code      <= 7'(CODE_MAX);
+      f_base      <= '0;
+      f_step      <= '0;
+      q_threshold <= '0;
+      count_low   <= '0;
+      lim_en      <= 1'b0;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+    end else begin
+      timer <= timer + 1'b1;
+
+      if (state != S_BOOT && state != S_IDLE && start_rise) begin
+        // Restart on a start edge during calibration
+        state  <= S_START;
+        timer  <= '0;
+        f_code <= 7'(F_START);
+        q_code <= 7'(CODE_MAX);
+        lim_en <= 1'b1;
+      end else begin
+        case (state)
+          S_BOOT:
+            if (timer == TIMER_BITS'(BOOT_CYCLES - 1)) begin
+              if (load_now) begin
+                state  <= S_IDLE;
+                f_code <= f_load;
+                q_code <= q_load;
+                done   <= 1'b1;
+              end else begin
+                state  <= S_START;
+                timer  <= '0;
+                lim_en <= 1'b1;
+              end
+            end
+
+          S_IDLE:
+            if (load_now) begin
+              f_code <= f_load;
+              q_code <= q_load;
+              lim_en <= 1'b0;
+              done   <= 1'b1;
+              fail   <= 1'b0;
+            end else if (start_rise) begin
+              state  <= S_START;
+              timer  <= '0;
+              f_code <= 7'(F_START);
+              q_code <= 7'(CODE_MAX);
+              lim_en <= 1'b1;
+              done   <= 1'b0;
+              fail   <= 1'b0;
+            end
+
+          // Wait for the bias, then for a steady oscillation
+          S_START:
+            if (timer >= TIMER_BITS'(START_WAIT) && osc_steady) begin
+              state  <= S_SETTLE;
+              timer  <= '0;
+              phase  <= P_COARSE;
+              f_base <= '0;
+              f_step <= 7'(F_START);
+              f_code <= 7'(F_START);
+            end else if (timer == TIMER_BITS'(START_TIMEOUT - 1)) begin
+              state  <= S_IDLE;
+              lim_en <= 1'b0;
+              fail   <= 1'b1;
+            end
+
+          // Let the code settle, clearing the counters first
+          S_SETTLE:
+            if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+              state <= S_COUNT;
+              timer <= '0;
+            end
+
+          S_COUNT:
+            if (timer == ((phase == P_COARSE) ? TIMER_BITS'(COARSE_WINDOW - 1)
+                                              : TIMER_BITS'(FINE_WINDOW - 1))) begin
+              state <= S_READ;
+              timer <= '0;
+            end
+
+          // Read the counters four cycles after the window has closed
+          S_READ: begin
+            if (timer == TIMER_BITS'(READ_WAIT)) begin
+              timer <= '0;
+              if (count_dead) begin
+                state  <= S_IDLE;
+                lim_en <= 1'b0;
+                fail   <= 1'b1;
+              end else begin
+                case (phase)
+                  P_COARSE, P_FINE: begin
+                    f_base <= f_kept;
+                    if (f_step == ((phase == P_COARSE) ? 7'(COARSE_LAST) : 7'd1)) begin
+                      f_code <= f_kept;
+                      if (phase == P_COARSE) begin
+                        state <= S_Q_COARSE;
+                      end else begin
+                        state <= S_SETTLE;
+                        phase <= P_LOW;
+                      end
+                    end else begin
+                      state  <= S_SETTLE;
+                      f_step <= f_step >> 1;
+                      f_code <= f_next;
+                    end
+                  end
+
+                  P_LOW: begin
+                    state     <= S_SETTLE;
+                    phase     <= P_HIGH;
+                    count_low <= count_total;
+                    f_code    <= (f_base == 7'(CODE_MAX)) ? f_base : f_base + 1'b1;
+                  end
+
+                  P_HIGH: begin
+                    f_code <= f_result;
+                    if (f_result == 7'd0 || f_result == 7'(CODE_MAX)) begin
+                      state  <= S_IDLE;
+                      lim_en <= 1'b0;
+                      fail   <= 1'b1;
+                    end else if (q_threshold < {2'b00, backoff}) begin
+                      state  <= S_IDLE;
+                      q_code <= '0;
+                      lim_en <= 1'b0;
+                      fail   <= 1'b1;
+                    end else begin
+                      state  <= S_BACKOFF;
+                      q_code <= q_threshold - {2'b00, backoff};
+                      lim_en <= 1'b0;
+                    end
+                  end
+                endcase
+              end
+            end
+          end
+
+          // Step Q down quickly while the oscillation lasts
+          S_Q_COARSE:
+            if (timer == TIMER_BITS'(Q_COARSE_STEP - 1)) begin
+              timer <= '0;
+              if (osc_coarse_high) begin
+                if (q_code == 7'd0) begin
+                  state  <= S_IDLE;
+                  lim_en <= 1'b0;
+                  fail   <= 1'b1;
+                end else begin
+                  q_code <= q_code - 1'b1;
+                end
+              end else if (q_raised > 8'(CODE_MAX)) begin
+                state  <= S_IDLE;
+                q_code <= 7'(CODE_MAX);
+                lim_en <= 1'b0;
+                fail   <= 1'b1;
+              end else begin
+                state  <= S_Q_RECOVER;
+                q_code <= q_raised[6:0];
+              end
+            end
+
+          S_Q_RECOVER:
+            if (osc_steady) begin
+              state <= S_Q_FINE;
+              timer <= '0;
+            end else if (timer == TIMER_BITS'(RECOVER_TIMEOUT - 1)) begin
+              state  <= S_IDLE;
+              lim_en <= 1'b0;
+              fail   <= 1'b1;
+            end
+
+          // Step Q down slowly until the oscillation dies
+          S_Q_FINE:
+            if (timer == TIMER_BITS'(Q_FINE_STEP - 1)) begin
+              timer <= '0;
+              if (osc_fine_low && q_code != 7'd0) begin
+                q_threshold <= q_code;
+                if (q_margin > 8'(CODE_MAX)) begin
+                  state  <= S_IDLE;
+                  q_code <= 7'(CODE_MAX);
+                  lim_en <= 1'b0;
+                  fail   <= 1'b1;
+                end else begin
+                  state  <= S_F_RECOVER;
+                  q_code <= q_margin[6:0];
+                end
+              end else if (q_code == 7'd0) begin
+                state  <= S_IDLE;
+                lim_en <= 1'b0;
+                fail   <= 1'b1;
+              end else begin
+                q_code <= q_code - 1'b1;
+              end
+            end
+
+          // Wait for the oscillation to regrow just above the threshold
+          S_F_RECOVER:
+            if (osc_steady) begin
+              state  <= S_SETTLE;
+              timer  <= '0;
+              phase  <= P_FINE;
+              f_base <= f_fine_base;
+              f_step <= 7'(FINE_BELOW);
+              f_code <= f_fine_first;
+            end else if (timer == TIMER_BITS'(RECOVER_TIMEOUT - 1)) begin
+              state  <= S_IDLE;
+              lim_en <= 1'b0;
+              fail   <= 1'b1;
+            end
+
+          // Let the backed-off code settle before done
+          S_BACKOFF:
+            if (timer == TIMER_BITS'(BACKOFF_CYCLES - 1)) begin
+              state <= S_IDLE;
+              done  <= 1'b1;
+            end
+
+          default: state <= S_IDLE;
+        endcase
+      end
+    end
+
+  // Drive the counter window and clear
+  // Each is assigned once a cycle, because a second nonblocking assignment in
+  // the same cycle makes a zero-width pulse on the asynchronous clear in
+  // simulation. Both follow the state one cycle late.
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      window      <= 1'b0;
+      count_clear <= 1'b1;
+    end else begin
+      window      <= state == S_COUNT;
+      count_clear <= !((state == S_SETTLE && timer >= TIMER_BITS'(CLEAR_CYCLES)) ||
+                       state == S_COUNT || state == S_READ);
+    end
+
+  assign data     = osc_det & done;
+  assign f_code_n = ~f_code;
+  assign q_code_n = ~q_code;
+  assign lim_en_n = ~lim_en;
+
+endmodule

@@ -1,0 +1,236 @@
+# Bench runner and trim searches
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 20e6
+BACKOFF = 10
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12"
+FAILURE = re.compile(r"(simulation\(s\) aborted|Timestep too small|Error:|error on line|"
+                     r"Unable to find|could not find|singular matrix|mismatched XSPICE)", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(f"# {text}", flush=True)
+
+
+class Run:
+    """One corner and sample, as the sign-off tool describes it in the environment."""
+
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddd = float(os.environ["SIGNOFF_VDDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise BenchError(f"the sign-off environment lacks {missing}") from None
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def preamble(self, channel=False):
+        lines = [f".include {self.header}", f".include {self.netlist}", OPTIONS]
+        if channel:
+            lines.append(f".include {ROOT}/cir/eggwake_channel.sp")
+        return "\n".join(lines)
+
+    def ngspice(self, tag, deck):
+        path = self.folder / f"{tag}.sp"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{tag}.log").write_text(log)
+        bad = FAILURE.search(log)
+        if result.returncode != 0 or bad:
+            reason = bad.group(0) if bad else f"exit {result.returncode}"
+            raise BenchError(f"ngspice run {tag} failed ({reason}); see {self.folder / (tag + '.log')}")
+        return log
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bits(code):
+    if not 0 <= code <= 127:
+        raise BenchError(f"code {code} outside 0 to 127")
+    return [(code >> k) & 1 for k in range(7)]
+
+
+def code_sources(prefix, code, vdd):
+    """Static DAC inputs at vdd level, each through 1 kohm like a level shifter's output."""
+    lines = []
+    for k, bit in enumerate(bits(code)):
+        lines.append(f"V{prefix}{k} {prefix}s{k} 0 {vdd * bit:g}")
+        lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} 1k")
+        lines.append(f"V{prefix}b{k} {prefix}sb{k} 0 {vdd * (1 - bit):g}")
+        lines.append(f"R{prefix}b{k} {prefix}sb{k} {prefix}b{k} 1k")
+    return "\n".join(lines)
+
+
+def code_step_sources(prefix, before, after, at, vdd, edge=2e-9):
+    """DAC inputs that change from one code to another at a given time."""
+    lines = []
+    for k, (old, new) in enumerate(zip(bits(before), bits(after))):
+        for name, node, a, b in ((f"V{prefix}{k}", f"{prefix}s{k}", old, new),
+                                 (f"V{prefix}b{k}", f"{prefix}sb{k}", 1 - old, 1 - new)):
+            lines.append(f"{name} {node} 0 pwl(0 {vdd * a:g} {at:g} {vdd * a:g} "
+                         f"{at + edge:g} {vdd * b:g})")
+        lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} 1k")
+        lines.append(f"R{prefix}b{k} {prefix}sb{k} {prefix}b{k} 1k")
+    return "\n".join(lines)
+
+
+def code_alters(prefix, code, vdd):
+    lines = []
+    for k, bit in enumerate(bits(code)):
+        lines.append(f"alter V{prefix}{k} dc = {vdd * bit:g}")
+        lines.append(f"alter V{prefix}b{k} dc = {vdd * (1 - bit):g}")
+    return "\n".join(lines)
+
+
+def dac_pins(prefix):
+    ports = " ".join(f"{prefix}{k}" for k in range(7))
+    complements = " ".join(f"{prefix}b{k}" for k in range(7))
+    return f"{ports} {complements}"
+
+
+# filter slice: bias, both DACs, core, and the gain stage as its load
+SLICE = """
+Vdd vdd 0 {vdd}
+Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc vdd 0 bias_gen
+Xdacf {fpins} vgn_f vgp_f ib_dacf vdd 0 code_dac
+Xdacq {qpins} vgn_q vgp_q ib_dacq vdd 0 code_dac loffset=119.6u
+Xcore inp inn outp outn vgn_f vgp_f vgn_q vgp_q vdd 0 bpf_core
+Xgain outp outn gp gn ib_gain vdd 0 gain_stage
+XMdet ib_det ib_det 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMslc ib_slc ib_slc 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* mixer output impedance
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+"""
+
+
+def slice_deck(run, f_code, q_code, stimulus, control, q_sources=None):
+    body = SLICE.format(vdd=run.vdd, fpins=dac_pins("f"), qpins=dac_pins("q"))
+    return "\n".join([
+        "* filter slice", run.preamble(), body,
+        code_sources("f", f_code, run.vdd), q_sources or code_sources("q", q_code, run.vdd),
+        stimulus, ".control", "set num_threads=1", control, ".endc", ".end", ""])
+
+
+AC_STIMULUS = "Vsp srcp 0 dc 0 ac 0.5\nVsn srcn 0 dc 0 ac -0.5"
+
+
+def ac_responses(run, tag, codes, f_low=5e6, f_high=50e6, points=1800):
+    """Differential response of the filter at each (f_code, q_code)."""
+    control = []
+    for index, (f_code, q_code) in enumerate(codes):
+        control += [code_alters("f", f_code, run.vdd), code_alters("q", q_code, run.vdd),
+                    f"ac lin {points} {f_low:g} {f_high:g}",
+                    "let h = v(outp) - v(outn)",
+                    f"wrdata {tag}_{index}.txt h", "destroy all"]
+    run.ngspice(tag, slice_deck(run, codes[0][0], codes[0][1], AC_STIMULUS, "\n".join(control)))
+    responses = []
+    for index in range(len(codes)):
+        data = np.loadtxt(run.folder / f"{tag}_{index}.txt")
+        if data.ndim != 2 or data.shape[1] < 3:
+            raise BenchError(f"{tag}_{index}.txt is not an ac record")
+        responses.append((data[:, 0], data[:, 1], data[:, 2]))
+    return responses
+
+
+def peaks(run, tag, codes, **sweep):
+    out = []
+    for freq, real, imaginary in ac_responses(run, tag, codes, **sweep):
+        try:
+            out.append(measure.ac_peak(freq, np.hypot(real, imaginary)))
+        except measure.MeasureError:
+            out.append(None)
+    return out
+
+
+def unstable(run, tag, codes, **sweep):
+    return [measure.pole_unstable(*response) for response in ac_responses(run, tag, codes, **sweep)]
+
+
+def nearest_f_code(run, q_code, candidates, tag):
+    found = peaks(run, tag, [(f, q_code) for f in candidates])
+    scored = [(abs(p[0] - TARGET_HZ), f, p) for f, p in zip(candidates, found) if p]
+    if not scored:
+        raise BenchError("no F code gave a peak")
+    scored.sort()
+    return scored[0][1], scored[0][2]
+
+
+def q_threshold(run, f_code, tag, above=None):
+    """Lowest Q code whose .ac poles lie in the right half-plane, as the Q descent finds it.
+
+    A core that does not oscillate at q_code 127 fails, unless the caller gives a value to
+    stand for "above the range".
+    """
+    coarse_codes = list(range(0, 128, 8)) + [127]
+    coarse = unstable(run, f"{tag}_coarse", [(f_code, q) for q in coarse_codes])
+    if not coarse[-1]:
+        if above is not None:
+            return above
+        raise BenchError(f"the core does not oscillate at q_code 127 with F code {f_code}")
+    if coarse[0]:
+        return 0
+    first = next(i for i, flag in enumerate(coarse) if flag)
+    fine_codes = list(range(coarse_codes[first - 1] + 1, coarse_codes[first]))
+    fine = unstable(run, f"{tag}_fine", [(f_code, q) for q in fine_codes]) if fine_codes else []
+    return next((code for code, flag in zip(fine_codes, fine) if flag), coarse_codes[first])
+
+
+def trim(run, backoff=BACKOFF):
+    """F code nearest 20 MHz and the backed-off Q code, found by .ac as the logic would."""
+    progress("trim: coarse F search")
+    coarse, _ = nearest_f_code(run, 0, list(range(0, 128, 8)), "trim_f_coarse")
+    fine_codes = list(range(max(0, coarse - 8), min(127, coarse + 8) + 1, 2))
+    f_code, _ = nearest_f_code(run, 0, fine_codes, "trim_f_fine")
+    progress(f"trim: Q threshold at F code {f_code}")
+    threshold = q_threshold(run, f_code, "trim_q")
+    q_code = threshold - (backoff + 1)
+    if q_code < 0:
+        raise BenchError(f"threshold {threshold} lies below the back-off")
+    progress(f"trim: F refine at Q code {q_code}")
+    near = list(range(max(0, f_code - 3), min(127, f_code + 3) + 1))
+    f_code, (f0, q, gain) = nearest_f_code(run, q_code, near, "trim_f_final")
+    progress(f"trim: f_code {f_code}, q threshold {threshold}, q_code {q_code}, "
+             f"f0 {f0 / 1e6:.3f} MHz, Q {q:.1f}")
+    return dict(f_code=f_code, q_code=q_code, threshold=threshold, f0=f0, q=q, gain=gain)
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise BenchError(f"figure {name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(body):
+    """Run a bench body and print its CPU time; any failure exits non-zero."""
+    try:
+        run = Run()
+        body(run)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    figure("cpu_s", cpu_seconds())

@@ -1,0 +1,69 @@
+* bias start-up from a vdd ramp
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12
+
+* supply ramp, 5 us
+vsupply supply 0 pwl(0 0 5u {vdd})
+rsupply supply vdd 1
+
+* reference and diode loads through ammeters
+xbias ib1 ib2 ib3 ib4 ib5 vdd 0 bias_gen
+vm1 ib1 d1 0
+vm2 ib2 d2 0
+vm3 ib3 d3 0
+vm4 ib4 d4 0
+vm5 ib5 d5 0
+xload1 d1 d1 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xload2 d2 d2 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xload3 d3 d3 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xload4 d4 d4 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xload5 d5 d5 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+.control
+set num_threads=1
+save v(vdd) i(vsupply) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5)
+echo "running the vdd ramp"
+tran 10n 40u 0 20n
+
+* find vdd at 90%
+let vdd_final = v(vdd)[length(v(vdd))-1]
+let vdd_90 = 0.9*vdd_final
+meas tran t_vdd90 when v(vdd)=$&vdd_90 cross=1
+
+* take the last time each output is outside 5% of its final value
+let last_bad = 0
+let n = 1
+let ib_ua = vector(5)
+while n le 5
+  let current = i(vm{$&n})
+  let final = current[length(current)-1]
+  let ib_ua[n-1] = final*1e6
+  let bad = time*(abs(current-final) gt 0.05*abs(final))
+  let worst = vecmax(bad)
+  if worst gt last_bad
+    let last_bad = worst
+  end
+  let n = n + 1
+end
+let settle_us = (last_bad - t_vdd90)*1e6
+let ramp_settle_us = last_bad*1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+
+* flag a reference that never started
+if vecmin(ib_ua) lt 1
+  echo "an output stayed below 1 uA"
+  let settle_us = 40
+end
+
+* final currents and power
+let ib_dacf_ua = ib_ua[0]
+let ib_dacq_ua = ib_ua[1]
+let ib_gain_ua = ib_ua[2]
+let ib_det_ua = ib_ua[3]
+let ib_slc_ua = ib_ua[4]
+let supply = -i(vsupply)
+let power_uw = supply[length(supply)-1]*vdd_final*1e6
+print settle_us ramp_settle_us ib_dacf_ua ib_dacq_ua ib_gain_ua ib_det_ua ib_slc_ua power_uw
+.endc
+.end

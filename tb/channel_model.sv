@@ -1,0 +1,85 @@
+// behavioural IF channel for the logic bench
+
+`timescale 1ns/1ps
+
+module channel_model (
+  input  logic [6:0] f_code,
+  input  logic [6:0] q_code,
+  input  logic       lim_en,
+  output logic       osc_det,
+  output logic       lim_clk
+);
+
+  // Envelope model
+  // The envelope follows dA/dt = A (excess - A^2 LIMIT_CODES) / GROWTH_NS, with
+  // the excess in Q codes above the threshold. One code below the threshold the
+  // decay time constant is then 3.8 us, and A is 1 about 60 codes above it.
+  localparam real STEP_NS       = 10.0;
+  localparam real GROWTH_NS     = 1900.0;
+  localparam real LIMIT_CODES   = 60.0;
+  localparam real NOISE_FLOOR   = 1.0e-3;
+  localparam real DETECT_ON     = 0.05;
+  localparam real DETECT_OFF    = 0.04;
+  localparam real LIMITER_MIN   = 0.01;
+  localparam real F_NOMINAL_MHZ = 20.0;
+  localparam real F_STEP        = 0.007;
+
+  // Case settings
+  real f_centre_code;
+  real q_threshold;
+  real large_signal_shift;
+  real bias_ready_ns;
+  bit  oscillation_enabled;
+  bit  limiter_stalled;
+
+  real amplitude;
+  real restart_ns;
+  real excess;
+
+  // Set up one case
+  task automatic configure(input real f_centre, input real threshold, input real shift,
+                           input real ready_ns, input bit enabled, input bit stalled);
+    f_centre_code       = f_centre;
+    q_threshold         = threshold;
+    large_signal_shift  = shift;
+    bias_ready_ns       = ready_ns;
+    oscillation_enabled = enabled;
+    limiter_stalled     = stalled;
+    amplitude           = NOISE_FLOOR;
+    restart_ns          = $realtime;
+    osc_det             = 1'b0;
+  endtask
+
+  function automatic real frequency_mhz();
+    return F_NOMINAL_MHZ * (1.0 + F_STEP * (real'(f_code) - f_centre_code))
+                         * (1.0 + large_signal_shift * amplitude * amplitude);
+  endfunction
+
+  initial begin
+    configure(64.0, 64.0, 0.0, 0.0, 1'b1, 1'b0);
+    lim_clk = 1'b0;
+  end
+
+  // Integrate the envelope
+  always #(STEP_NS) begin
+    if (!oscillation_enabled || $realtime - restart_ns < bias_ready_ns) begin
+      amplitude = NOISE_FLOOR;
+    end else begin
+      excess    = real'(q_code) - q_threshold + 0.5;
+      amplitude = amplitude + STEP_NS / GROWTH_NS * amplitude
+                              * (excess - LIMIT_CODES * amplitude * amplitude);
+      if (amplitude < NOISE_FLOOR) amplitude = NOISE_FLOOR;
+    end
+
+    // Slice with hysteresis
+    if (amplitude > DETECT_ON)       osc_det = 1'b1;
+    else if (amplitude < DETECT_OFF) osc_det = 1'b0;
+  end
+
+  // Toggle the limiter at the oscillation frequency
+  always begin
+    #(500.0 / frequency_mhz());
+    if (lim_en && !limiter_stalled && amplitude > LIMITER_MIN) lim_clk = ~lim_clk;
+  end
+
+endmodule

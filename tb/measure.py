@@ -1,0 +1,201 @@
+# Bench measurements
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _arrays(*columns):
+    out = []
+    for column in columns:
+        array = np.asarray(column, dtype=float)
+        if array.ndim != 1 or array.size < 3:
+            raise MeasureError("expected a 1-D record of at least 3 points")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError("record holds nan or inf")
+        out.append(array)
+    if len({a.size for a in out}) != 1:
+        raise MeasureError("records differ in length")
+    return out
+
+
+def _crossing(x0, x1, y0, y1, level):
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def ac_peak(freq, mag):
+    """Peak frequency and Q (peak over -3 dB bandwidth) of a bandpass magnitude."""
+    freq, mag = _arrays(freq, mag)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    k = int(np.argmax(mag))
+    if k == 0 or k == mag.size - 1:
+        raise MeasureError("peak lies on the edge of the sweep")
+
+    # refine the peak on a parabola through three points in log magnitude
+    y0, y1, y2 = np.log(mag[k - 1:k + 2])
+    x0, x1, x2 = freq[k - 1:k + 2]
+    denominator = (y0 - 2 * y1 + y2)
+    shift = 0.5 * (y0 - y2) / denominator if denominator != 0 else 0.0
+    step = 0.5 * (x2 - x0)
+    f_peak = x1 + shift * step
+    peak = np.exp(y1 - 0.25 * (y0 - y2) * shift)
+
+    # find the -3 dB points on both sides
+    level = peak / np.sqrt(2)
+    low = np.nonzero(mag[:k] < level)[0]
+    high = np.nonzero(mag[k:] < level)[0]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("no -3 dB point on one side of the peak")
+    i = low[-1]
+    f_low = _crossing(freq[i], freq[i + 1], mag[i], mag[i + 1], level)
+    j = k + high[0]
+    f_high = _crossing(freq[j - 1], freq[j], mag[j - 1], mag[j], level)
+    return f_peak, f_peak / (f_high - f_low), peak
+
+
+def pole_unstable(freq, real, imaginary):
+    """True where the resonance's phase rises through the peak (poles in the right half-plane)."""
+    freq, real, imaginary = _arrays(freq, real, imaginary)
+    magnitude = np.hypot(real, imaginary)
+    k = int(np.argmax(magnitude))
+    if k == 0 or k == magnitude.size - 1:
+        raise MeasureError("peak lies on the edge of the sweep")
+    phase = np.unwrap(np.arctan2(imaginary, real))
+    slope = phase[k + 1] - phase[k - 1]
+    if slope == 0:
+        raise MeasureError("phase is flat at the peak")
+    return bool(slope > 0)
+
+
+def threshold_code(codes, inverse_q):
+    """Code at which a straight line through 1/Q reaches zero."""
+    codes = np.asarray(codes, dtype=float)
+    inverse_q = np.asarray(inverse_q, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes.size != inverse_q.size:
+        raise MeasureError("need at least two codes with their 1/Q")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(inverse_q))):
+        raise MeasureError("codes or 1/Q hold nan or inf")
+    slope, intercept = np.polyfit(codes, inverse_q, 1)
+    if slope >= 0:
+        raise MeasureError("1/Q does not fall with the code")
+    return -intercept / slope
+
+
+def edge_times(t, v, level, kind="both"):
+    """Times at which v crosses level (linear interpolation)."""
+    t, v = _arrays(t, v)
+    above = v > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if kind == "rise":
+        change = change[above[change + 1]]
+    elif kind == "fall":
+        change = change[~above[change + 1]]
+    elif kind != "both":
+        raise MeasureError(f"unknown edge kind {kind}")
+    return np.array([_crossing(t[i], t[i + 1], v[i], v[i + 1], level) for i in change])
+
+
+def count_edges(t, v, level, start, stop):
+    """Rising plus falling edges of v across level inside [start, stop)."""
+    if stop <= start:
+        raise MeasureError("window must have positive length")
+    t_arr = np.asarray(t, float)
+    if t_arr.size and (start < t_arr[0] or stop > t_arr[-1]):
+        raise MeasureError("window lies outside the record")
+    edges = edge_times(t, v, level)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def counted_frequency(t, v, level, start, stop):
+    """Frequency from both edges counted in a window, as the logic counts it."""
+    return count_edges(t, v, level, start, stop) / (2.0 * (stop - start))
+
+
+def resample(t, v, step):
+    t, v = _arrays(t, v)
+    grid = np.arange(t[0], t[-1], step)
+    return grid, np.interp(grid, t, v)
+
+
+def thd(t, v, f0, cycles, harmonics=5, points_per_cycle=64):
+    """Total harmonic distortion of the last whole cycles of a record, as a ratio."""
+    t, v = _arrays(t, v)
+    if f0 <= 0 or cycles < 2:
+        raise MeasureError("need a positive frequency and at least two cycles")
+    span = cycles / f0
+    if t[-1] - t[0] < span:
+        raise MeasureError("record shorter than the analysis window")
+    n = int(cycles * points_per_cycle)
+    grid = t[-1] - span + np.arange(n) * (span / n)
+    samples = np.interp(grid, t, v)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental = spectrum[cycles]
+    if fundamental == 0:
+        raise MeasureError("no fundamental in the record")
+    bins = [cycles * h for h in range(2, harmonics + 1) if cycles * h < spectrum.size]
+    return float(np.sqrt(np.sum(spectrum[bins] ** 2)) / fundamental)
+
+
+def amplitude(t, v, start, stop):
+    """Half the peak-to-peak value of v inside a window."""
+    t, v = _arrays(t, v)
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("window holds too few points")
+    return 0.5 * float(np.ptp(v[window]))
+
+
+def integrated_noise(freq, density, f_low, f_high):
+    """rms value of a noise density (V/rtHz) integrated from f_low to f_high."""
+    freq, density = _arrays(freq, density)
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    if f_low < freq[0] or f_high > freq[-1] or f_high <= f_low:
+        raise MeasureError("band lies outside the sweep")
+    grid = np.linspace(f_low, f_high, 2001)
+    power = np.interp(grid, freq, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def envelope(t, v, period):
+    """Per-period amplitude (half peak-to-peak) and the period centres."""
+    t, v = _arrays(t, v)
+    starts = np.arange(t[0], t[-1] - period, period)
+    centres, values = [], []
+    for start in starts:
+        window = (t >= start) & (t < start + period)
+        if np.count_nonzero(window) >= 2:
+            centres.append(start + period / 2)
+            values.append(0.5 * np.ptp(v[window]))
+    if len(values) < 3:
+        raise MeasureError("record holds too few periods")
+    return np.array(centres), np.array(values)
+
+
+def startup_time(t, v, step_time, period, settled_fraction=0.9):
+    """Time from step_time until the envelope first reaches a fraction of its settled value."""
+    centres, values = envelope(t, v, period)
+    settled = float(np.median(values[-5:]))
+    if settled <= 0:
+        raise MeasureError("no settled amplitude")
+    reached = np.nonzero((centres > step_time) & (values >= settled_fraction * settled))[0]
+    if reached.size == 0:
+        raise MeasureError("envelope never reaches its settled fraction")
+    return float(centres[reached[0]] - step_time), settled
+
+
+def sample_bits(t, v, level, start, bit_time, count, offset):
+    """Logic levels of v sampled offset into each bit."""
+    t, v = _arrays(t, v)
+    times = start + offset + bit_time * np.arange(count)
+    if times[-1] > t[-1] or times[0] < t[0]:
+        raise MeasureError("sample times lie outside the record")
+    return [int(x > level) for x in np.interp(times, t, v)]
+
+
+def bit_errors(sent, received):
+    if len(sent) != len(received) or len(sent) == 0:
+        raise MeasureError("patterns differ in length or are empty")
+    return sum(int(a != b) for a, b in zip(sent, received))

@@ -1,0 +1,79 @@
+# Oscillation bench
+import numpy as np
+
+import benchlib
+import measure
+import mixer
+
+STEP_AT = 0.2e-6
+COUNT_FROM = 2.6e-6
+COUNT_WINDOW = 2e-6
+Q_STEP_AT = 5.0e-6
+STOP = Q_STEP_AT + 5.2e-6
+
+# counter path after the slice: limiter on, then the logic-side shifter
+COUNTER = """
+Xlim gp gn lim_on lim_out vdd 0 limiter
+Vlim lim_src 0 {vdd}
+Rlim lim_src lim_on 1k
+Xdown lim_out lim_clk vddd vdd 0 level_down
+Vddd vddd 0 {vddd}
+Cclk lim_clk 0 5f
+"""
+
+
+def body(run):
+    found = benchlib.trim(run)
+    f_code, q_code = found["f_code"], found["q_code"]
+
+    # size the mixer noise from .noise at the backed-off code
+    noise = mixer.input_noise(run, f_code, q_code, found["f0"], found["q"])
+
+    # step the Q code from full scale to the backed-off code
+    q_sources = benchlib.code_step_sources("q", 127, q_code, Q_STEP_AT, run.vdd)
+    stimulus = "\n".join([
+        mixer.step_sources(STEP_AT, 1e-3, noise, noise_until=Q_STEP_AT),
+        COUNTER.format(vdd=run.vdd, vddd=run.vddd)])
+    control = "\n".join([
+        f"tran 0.5n {STOP:g} 0 0.5n",
+        "let out = v(outp) - v(outn)",
+        "wrdata osc_tran.txt out v(lim_clk)"])
+    run.ngspice("osc_tran", benchlib.slice_deck(run, f_code, 127, stimulus, control, q_sources))
+
+    data = np.loadtxt(run.folder / "osc_tran.txt")
+    t, out, clock = data[:, 0], data[:, 1], data[:, 3]
+    period = 1 / found["f0"]
+
+    # start-up from the 1 mV step, on the settled full-Q amplitude
+    before_step = (t > STEP_AT - 50e-9) & (t < Q_STEP_AT)
+    startup, settled = measure.startup_time(t[before_step], out[before_step], STEP_AT, period)
+
+    # count both limiter edges as the logic does
+    window = (COUNT_FROM, COUNT_FROM + COUNT_WINDOW)
+    edges = measure.edge_times(t, clock, run.vddd / 2)
+    edges = edges[(edges >= window[0]) & (edges < window[1])]
+    if edges.size < 10:
+        raise benchlib.BenchError(f"only {edges.size} limiter edges in the count window")
+    counted = (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+    error_pct = 100 * abs(counted - found["f0"]) / found["f0"]
+
+    # ring-down after the step to the backed-off code, with the mixer noise stopped at the
+    # step because its floor (a few mV) would hide a decay of more than 20 dB
+    early = measure.amplitude(t, out, Q_STEP_AT + 2e-6 - period, Q_STEP_AT + 2e-6 + period)
+    late = measure.amplitude(t, out, Q_STEP_AT + 5e-6 - period, Q_STEP_AT + 5e-6 + period)
+    decay_db = 20 * np.log10(early / late)
+
+    benchlib.progress(f"full-Q amplitude {settled * 1e3:.0f} mV, counted {counted / 1e6:.3f} MHz "
+                      f"against {found['f0'] / 1e6:.3f} MHz from .ac")
+    benchlib.figure("f_code", f_code)
+    benchlib.figure("q_code", q_code)
+    benchlib.figure("q_threshold", found["threshold"])
+    benchlib.figure("startup_us", startup * 1e6)
+    benchlib.figure("amplitude_mv", settled * 1e3)
+    benchlib.figure("counted_mhz", counted / 1e6)
+    benchlib.figure("ac_peak_mhz", found["f0"] / 1e6)
+    benchlib.figure("count_error_pct", error_pct)
+    benchlib.figure("decay_db", decay_db)
+
+
+benchlib.main(body)

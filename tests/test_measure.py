@@ -1,0 +1,149 @@
+# Bench measurement tests
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+import measure  # noqa: E402
+
+
+def bandpass(freq, f0, q):
+    s = 1j * freq / f0
+    return np.abs(s / q / (s * s + s / q + 1))
+
+
+def test_ac_peak_finds_centre_and_q():
+    freq = np.linspace(10e6, 30e6, 4001)
+    f_peak, q, peak = measure.ac_peak(freq, bandpass(freq, 20e6, 20))
+    assert f_peak == pytest.approx(20e6, rel=1e-4)
+    assert q == pytest.approx(20, rel=0.01)
+    assert peak == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ac_peak_tells_q_apart():
+    freq = np.linspace(10e6, 30e6, 4001)
+    _, q_low, _ = measure.ac_peak(freq, bandpass(freq, 18e6, 5))
+    _, q_high, _ = measure.ac_peak(freq, bandpass(freq, 18e6, 10))
+    assert q_high / q_low == pytest.approx(2, rel=0.02)
+
+
+def test_ac_peak_rejects_edge_and_garbage():
+    freq = np.linspace(10e6, 30e6, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.ac_peak(freq, bandpass(freq, 40e6, 20))
+    with pytest.raises(measure.MeasureError):
+        measure.ac_peak(freq, np.full(freq.size, np.nan))
+    with pytest.raises(measure.MeasureError):
+        measure.ac_peak(freq[:2], [1.0, 2.0])
+
+
+def test_threshold_code_extrapolates_and_checks_slope():
+    codes = np.array([10, 20, 30, 40])
+    assert measure.threshold_code(codes, 0.005 * (70 - codes)) == pytest.approx(70)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_code(codes, 0.005 * (codes - 70))
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_code([10], [0.1])
+
+
+def square(f, duration, step=0.1e-9, phase=0.0):
+    t = np.arange(0, duration, step)
+    return t, np.where(np.sin(2 * np.pi * f * t + phase) > 0, 1.2, 0.0)
+
+
+def test_counted_frequency_counts_both_edges():
+    t, v = square(20e6, 2.2e-6)
+    f = measure.counted_frequency(t, v, 0.6, 0.1e-6, 2.1e-6)
+    assert f == pytest.approx(20e6, rel=0.03)
+    assert measure.count_edges(t, v, 0.6, 0.1e-6, 2.1e-6) == pytest.approx(80, abs=1)
+
+
+def test_edges_by_kind():
+    t, v = square(10e6, 0.99e-6)
+    rises = measure.edge_times(t, v, 0.6, "rise")
+    falls = measure.edge_times(t, v, 0.6, "fall")
+    assert rises.size == 10 and falls.size == 10
+    assert falls[0] == pytest.approx(50e-9, abs=0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(t, v, 0.6, "sideways")
+
+
+def test_count_window_outside_record_fails():
+    t, v = square(20e6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.count_edges(t, v, 0.6, 0.5e-6, 2e-6)
+
+
+def test_thd_of_known_distortion():
+    t = np.arange(0, 2e-6, 0.2e-9)
+    w = 2 * np.pi * 20e6 * t
+    v = np.sin(w) + 0.03 * np.sin(3 * w) + 0.04 * np.sin(2 * w)
+    assert measure.thd(t, v, 20e6, cycles=20) == pytest.approx(0.05, rel=0.02)
+    clean = measure.thd(t, np.sin(w), 20e6, cycles=20)
+    assert clean < 1e-4
+
+
+def test_thd_rejects_short_record():
+    t = np.arange(0, 0.2e-6, 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.thd(t, np.sin(2 * np.pi * 20e6 * t), 20e6, cycles=20)
+
+
+def test_integrated_noise_of_flat_density():
+    freq = np.linspace(1e6, 40e6, 400)
+    density = np.full(freq.size, 10e-9)
+    rms = measure.integrated_noise(freq, density, 19e6, 21e6)
+    assert rms == pytest.approx(10e-9 * np.sqrt(2e6), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, -density, 19e6, 21e6)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(freq, density, 19e6, 50e6)
+
+
+def test_startup_time_of_growing_sine():
+    t = np.arange(0, 4e-6, 0.5e-9)
+    grow = np.clip((t - 1e-6) / 1e-6, 0, 1)
+    v = grow * np.sin(2 * np.pi * 20e6 * t)
+    delay, settled = measure.startup_time(t, v, 1e-6, 50e-9)
+    assert delay == pytest.approx(0.9e-6, abs=0.06e-6)
+    assert settled == pytest.approx(1.0, rel=0.02)
+
+
+def test_bits_and_errors():
+    bit_time = 4e-6
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0]
+    t = np.arange(0, 8 * bit_time, 10e-9)
+    v = np.array([pattern[min(int(x / bit_time), 7)] * 3.3 for x in t])
+    got = measure.sample_bits(t, v, 1.65, 0.0, bit_time, 8, 2.5e-6)
+    assert got == pattern
+    assert measure.bit_errors(pattern, got) == 0
+    assert measure.bit_errors(pattern, [1 - b for b in pattern]) == 8
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors(pattern, got[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.sample_bits(t, v, 1.65, 2e-6, bit_time, 8, 2.5e-6)
+
+
+def resonance(freq, f0, q):
+    w, w0 = 2 * np.pi * freq, 2 * np.pi * f0
+    return 1j * w / (w0 ** 2 - w ** 2 + 1j * w * w0 / q)
+
+
+def test_pole_side_from_phase_slope():
+    freq = np.linspace(10e6, 30e6, 2001)
+    stable = resonance(freq, 20e6, 15)
+    growing = resonance(freq, 20e6, -15)
+    assert measure.pole_unstable(freq, stable.real, stable.imag) is False
+    assert measure.pole_unstable(freq, growing.real, growing.imag) is True
+    # a constant gain or sign in front does not change the answer
+    inverted = -3 * stable
+    assert measure.pole_unstable(freq, inverted.real, inverted.imag) is False
+
+
+def test_pole_side_rejects_edge_peak():
+    freq = np.linspace(10e6, 30e6, 201)
+    response = resonance(freq, 45e6, 15)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_unstable(freq, response.real, response.imag)
