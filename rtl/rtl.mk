@@ -25,11 +25,12 @@ $(RTL_BUILD)/logic_reset.vvp: tb/logic_reset.sv $(RTL_SOURCES) | $(RTL_BUILD)
 $(RTL_BUILD)/eggwake_cal_cosim.vvp: $(COSIM_SOURCES) $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s eggwake_cal_cosim -o $@ $(COSIM_SOURCES) $(RTL_SOURCES)
 
+# Run the benches, with their CPU time
 logic-bench: $(RTL_BUILD)/logic_bench.vvp
-	$(VVP) -n $<
+	/usr/bin/time -f "cpu_s = %U" $(VVP) -n $< 2>&1
 
 logic-reset: $(RTL_BUILD)/logic_reset.vvp
-	$(VVP) -n $<
+	/usr/bin/time -f "cpu_s = %U" $(VVP) -n $< 2>&1
 
 cosim: $(RTL_BUILD)/eggwake_cal_cosim.vvp
 

@@ -14,7 +14,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 F0 = 20e6
 C_NODE = 0.75e-12
 ALPHA = 2.0
-UNIT = dict(wn=0.9, wp=2.7, wtn=1.8, wtp=5.4)
 
 SPICEINIT = "\n".join(f"osdi '{KIT}/osdi/{name}.osdi'" for name in
                       ("psp103", "psp103_nqs", "r3_cmc", "mosvar")) + "\n"
@@ -70,10 +69,10 @@ vdd vdd 0 3.3
 vgn vgn 0 {vgn}
 rm1 vdd vmid 20k
 rm2 vmid 0 20k
-XR1 vgp vmid rs 0 sg13_hv_nmos w=0.3u l=0.45u as=0.15p ad=0.15p ps=1.3u pd=1.3u
-XR3 rs vgn 0 0 sg13_hv_nmos w=0.6u l=0.45u as=0.3p ad=0.3p ps=2u pd=2u
-XR2 vgp vmid rp vdd sg13_hv_pmos w=0.9u l=0.45u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-XR4 rp vgp vdd vdd sg13_hv_pmos w=1.8u l=0.45u as=0.9p ad=0.9p ps=4.6u pd=4.6u
+XR1 vgp vmid rs 0 sg13_hv_nmos w=0.45u l=0.45u as=0.216p ad=0.216p ps=1.86u pd=1.86u
+XR3 rs vgn 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XR2 vgp vmid rp vdd sg13_hv_pmos w=0.95u l=0.45u as=0.456p ad=0.456p ps=2.86u pd=2.86u
+XR4 rp vgp vdd vdd sg13_hv_pmos w=0.9u l=0.45u as=0.432p ad=0.432p ps=2.76u pd=2.76u
 vsense vdd vdds 0
 vin in 0 dc 1.62 ac 1
 vout out 0 1.62
@@ -121,8 +120,9 @@ def main():
     threshold = 2 * (1 + ALPHA) / ALPHA
     print(f"gm1 for {F0 / 1e6:.0f} MHz with C {C_NODE * 1e12:.2f} pF and a = {ALPHA:g}: "
           f"{gm1 * 1e3:.3f} mS, {gm1 / gm_unit:.2f} units at vgn 1.3 V")
-    print(f"oscillation threshold: gm3 = {threshold:.2f} gm1; T3 main 2.85 units and a "
-          f"vernier of 0.48 unit put it near mid code once the losses are added")
+    print(f"oscillation threshold: gm3 = {threshold:.2f} gm1 before the losses; the netlist's "
+          f"T3 main (1.88 units), limiter pair and vernier (1.18 units) were set by trim runs "
+          f"to put it near Q code 64 at tt")
     print(f"C3 = a C = {ALPHA * C_NODE * 1e12:.2f} pF")
 
 

@@ -13,7 +13,7 @@ import measure
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 20e6
 BACKOFF = 10
-OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 gmin=1e-12"
+OPTIONS = ".option method=gear reltol={reltol:g} abstol=1e-10 vntol=1e-5 gmin=1e-12"
 FAILURE = re.compile(r"(simulation\(s\) aborted|Timestep too small|Error:|error on line|"
                      r"Unable to find|could not find|singular matrix|mismatched XSPICE)", re.I)
 
@@ -42,8 +42,8 @@ class Run:
         self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def preamble(self, channel=False):
-        lines = [f".include {self.header}", f".include {self.netlist}", OPTIONS]
+    def preamble(self, channel=False, reltol=1e-4):
+        lines = [f".include {self.header}", f".include {self.netlist}", OPTIONS.format(reltol=reltol)]
         if channel:
             lines.append(f".include {ROOT}/cir/eggwake_channel.sp")
         return "\n".join(lines)
@@ -173,11 +173,8 @@ def unstable(run, tag, codes, **sweep):
 
 def nearest_f_code(run, q_code, candidates, tag):
     found = peaks(run, tag, [(f, q_code) for f in candidates])
-    scored = [(abs(p[0] - TARGET_HZ), f, p) for f, p in zip(candidates, found) if p]
-    if not scored:
-        raise BenchError("no F code gave a peak")
-    scored.sort()
-    return scored[0][1], scored[0][2]
+    best = measure.nearest_code(candidates, [p[0] if p else None for p in found], TARGET_HZ)
+    return best, found[candidates.index(best)]
 
 
 def q_threshold(run, f_code, tag, above=None):
@@ -188,16 +185,16 @@ def q_threshold(run, f_code, tag, above=None):
     """
     coarse_codes = list(range(0, 128, 8)) + [127]
     coarse = unstable(run, f"{tag}_coarse", [(f_code, q) for q in coarse_codes])
-    if not coarse[-1]:
+    first = measure.first_unstable(coarse_codes, coarse)
+    if first is None:
         if above is not None:
             return above
         raise BenchError(f"the core does not oscillate at q_code 127 with F code {f_code}")
-    if coarse[0]:
+    if first == 0:
         return 0
-    first = next(i for i, flag in enumerate(coarse) if flag)
-    fine_codes = list(range(coarse_codes[first - 1] + 1, coarse_codes[first]))
-    fine = unstable(run, f"{tag}_fine", [(f_code, q) for q in fine_codes]) if fine_codes else []
-    return next((code for code, flag in zip(fine_codes, fine) if flag), coarse_codes[first])
+    fine_codes = list(range(first - 7, first))
+    fine = unstable(run, f"{tag}_fine", [(f_code, q) for q in fine_codes])
+    return measure.first_unstable(fine_codes + [first], fine + [True])
 
 
 def trim(run, backoff=BACKOFF):

@@ -50,7 +50,7 @@ if settle_us lt 0
   let settle_us = 0
 end
 
-* flag a reference that never started
+* report the run's length for a reference that never started, since it never settles
 if vecmin(ib_ua) lt 1
   echo "an output stayed below 1 uA"
   let settle_us = 40

@@ -5,6 +5,11 @@ import benchlib
 
 COSIM = benchlib.ROOT / "build" / "rtl" / "eggwake_cal_cosim.vvp"
 VTH = 0.015
+
+# The whole channel runs at reltol 1e-3, more than twice as fast as 1e-4. The short
+# oscillation bench keeps 1e-4 for its frequency count.
+RELTOL = 1e-3
+MAX_STEP = "1n"
 BACKOFF = benchlib.BACKOFF
 
 
@@ -80,7 +85,7 @@ def channel_deck(run, supply, stimulus, logic, control):
     # copy the logic beside the deck, because ngspice folds the path to lower case
     shutil.copy(COSIM, run.folder / "eggwake_cal_cosim.vvp")
     return "\n".join([
-        "* eggwake channel", run.preamble(channel=True),
+        "* eggwake channel", run.preamble(channel=True, reltol=RELTOL),
         supply,
         f"Vddd vddd 0 {run.vddd:g}",
         f"Vvth vth_src 0 {VTH:g}",

@@ -69,6 +69,31 @@ def pole_unstable(freq, real, imaginary):
     return bool(slope > 0)
 
 
+def nearest_code(codes, frequencies, target):
+    """Code whose frequency lies nearest the target; codes with no frequency (None) are skipped."""
+    if len(codes) != len(frequencies):
+        raise MeasureError("codes and frequencies differ in length")
+    scored = [(abs(f - target), code) for code, f in zip(codes, frequencies) if f is not None]
+    if not scored:
+        raise MeasureError("no code has a frequency")
+    if any(not np.isfinite(score) for score, _ in scored):
+        raise MeasureError("a frequency is nan or inf")
+    return min(scored)[1]
+
+
+def first_unstable(codes, unstable):
+    """Lowest code flagged unstable, where the flags rise once with the code; None if none is."""
+    if len(codes) != len(unstable) or not codes:
+        raise MeasureError("codes and flags differ in length or are empty")
+    if list(codes) != sorted(codes):
+        raise MeasureError("codes must rise")
+    flags = [bool(flag) for flag in unstable]
+    first = next((i for i, flag in enumerate(flags) if flag), None)
+    if first is not None and not all(flags[first:]):
+        raise MeasureError("stability flags do not change once with the code")
+    return None if first is None else codes[first]
+
+
 def threshold_code(codes, inverse_q):
     """Code at which a straight line through 1/Q reaches zero."""
     codes = np.asarray(codes, dtype=float)

@@ -66,7 +66,7 @@ def body(run, case):
     stimulus = mixer.ook_sources(PATTERN, START, BIT_TIME, amplitude, found["f0"], noise)
     logic = channel.logic_inputs(run, found["f_code"], found["q_code"], load=True, reset_at=0.2e-6)
     control = "\n".join([
-        f"tran 0.5n {stop:g} 0 0.5n",
+        f"tran {channel.MAX_STEP} {stop:g} 0 {channel.MAX_STEP}",
         "let pvdd = -v(vdd) * i(Vdd)",
         "let pvddd = -v(vddd) * i(Vddd)",
         f"meas tran avg_vdd avg pvdd from={START:g} to={stop - 0.2e-6:g}",

@@ -147,3 +147,27 @@ def test_pole_side_rejects_edge_peak():
     response = resonance(freq, 45e6, 15)
     with pytest.raises(measure.MeasureError):
         measure.pole_unstable(freq, response.real, response.imag)
+
+
+def test_nearest_code_in_both_orders():
+    codes = [60, 61, 62]
+    assert measure.nearest_code(codes, [19.7e6, 20.1e6, 20.4e6], 20e6) == 61
+    assert measure.nearest_code(codes[::-1], [20.4e6, 20.1e6, 19.7e6], 20e6) == 61
+    # below and above the target by unequal amounts, in both orders
+    assert measure.nearest_code([1, 2], [19.9e6, 20.2e6], 20e6) == 1
+    assert measure.nearest_code([2, 1], [20.2e6, 19.9e6], 20e6) == 1
+    assert measure.nearest_code([5, 6], [None, 18e6], 20e6) == 6
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code([5, 6], [None, None], 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_code([5], [1e6, 2e6], 20e6)
+
+
+def test_first_unstable_code():
+    assert measure.first_unstable([0, 8, 16, 24], [False, False, True, True]) == 16
+    assert measure.first_unstable([0, 8], [False, False]) is None
+    assert measure.first_unstable([0, 8], [True, True]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.first_unstable([0, 8, 16], [False, True, False])
+    with pytest.raises(measure.MeasureError):
+        measure.first_unstable([16, 8, 0], [False, True, True])
