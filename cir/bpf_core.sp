@@ -41,7 +41,7 @@ XT2n outn outn vgn_f vgp_f vdd vss bpf_inverter
 XC2 outp outn cap_cmim w=14.8u l=14.8u
 
 * T3 main on the F DAC, 1.62 units, so main, limiter and vernier reach the threshold
-* (about 3 gm1 plus the losses) near Q code 77 at tt, 99 at slow and 28 at fast
+* (about 3 gm1 plus the losses) at Q code 76 at tt, 97 at slow and 29 at fast
 XT3mp outn n1p vgn_f vgp_f vdd vss bpf_inverter wn=4.37u wp=9.23u wtn=2.92u wtp=8.75u
 XT3mn outp n1n vgn_f vgp_f vdd vss bpf_inverter wn=4.37u wp=9.23u wtn=2.92u wtp=8.75u
 

@@ -29,7 +29,7 @@ Plan review
        for this cell, see D1. T3 carries a class-A limiter pair, and every inverter is the
        wide-input unit cell, which expands slightly with swing.
      - ook_strong; q_loop_stable; Q against level sweep
-     - R1_RESULT
+     - ook_strong has 0 bit errors at tt and slow, with 1-to-0 transitions. At fast the last 0 reads 1 with Q 30.5 at the backed-off code, listed as pending. q_loop_stable is 82, 101 and 54 dB. The Q against level sweep is pending.
    * - R2
      - DACs referred to vdd make the Q step and f0 spread far too wide over the crossings.
      - serious
@@ -63,7 +63,7 @@ Plan review
      - serious
      - Only the coarse bits are counted at full Q. The fine bits are counted at threshold + 3.
      - osc_count; calibration rows
-     - R6_RESULT
+     - osc_count 0.54% (tt), 1.26% (slow), 0.73% (fast), oscillation, schematic. The fine count at threshold + 3 is the logic's, checked in logic_bench. The calibration bench is pending.
    * - R7
      - The CPU budget left out several runs, so CI could not finish in 30 minutes.
      - serious
@@ -99,7 +99,7 @@ Plan review
      - minor
      - Threshold between codes 28 and 100.
      - q_tracking; osc_startup
-     - M4_RESULT
+     - Thresholds 76 (tt), 97 (slow), 29 (fast) at the F code nearest 20 MHz, start-up 0.13 to 0.52 us (oscillation, schematic).
    * - M5
      - backoff above the threshold and a step past 127 wrap the code.
      - minor
@@ -162,7 +162,7 @@ Second reading of the plan
      - serious
      - T3 main is the same unit cell as T1 and T2, scaled in width, so the ratio holds.
      - q_tracking (project row)
-     - S1_RESULT
+     - Still open. T3 main is the unit cell, but the vernier and the limiter pair follow the F code less well, and the threshold moves about 1.2 Q codes an F code (q_tracking, schematic, tt: 0, 18, 67, 104, above 127 at F codes 8, 36, 64, 92, 119). q_threshold_low and q_threshold_high are listed as pending.
    * - S2
      - The fine search over bits 1 and 0 cannot correct a coarse result that is too high.
      - serious
@@ -176,7 +176,7 @@ Second reading of the plan
      - serious
      - Amplitude is limited in T3 alone (the limiter pair), which does not enter f0.
      - osc_count
-     - S3_RESULT
+     - osc_count met at the three corners (0.54%, 1.26%, 0.73%). The model's amplitude-dependent f0 is pending with the model.
 
 Review of the changes
 ---------------------
@@ -199,7 +199,7 @@ Review of the changes
      - Every transconductor is the same unit cell. T3's compression comes from a class-A
        limiter pair on the F DAC instead.
      - q_tracking; startup
-     - D1_RESULT
+     - Fixed for T3 main. The vernier's and the limiter's tracking is still open, see S1.
    * - D2
      - The vernier's step shrank at high codes, and the benches' straight-line extrapolation
        of 1/Q put the threshold 10 codes low.
@@ -214,7 +214,7 @@ Review of the changes
      - serious
      - Follows D1 and R1.
      - osc_count at fast
-     - D3_RESULT
+     - 0.73% at fast (oscillation, schematic, fast).
    * - D4
      - The fine trials lose the oscillation when the threshold moves with F code.
      - serious
@@ -227,7 +227,7 @@ Review of the changes
      - serious
      - The replica is a scaled copy of the unit cell, and the LSB is 1.6 mV (0.6% of f0).
      - trim; crossings
-     - D5_RESULT
+     - The F step is 0.125 MHz (0.6%) near 20 MHz at tt (.ac sweep of the slice). The supply sensitivity has not been run again, it is part of the pending crossings.
    * - D6
      - Output noise at Q 20 is about 1.4 mV at fast, above the 0.9 mV budget.
      - minor

@@ -19,7 +19,9 @@ The first unit inverter reached only 2.4 /V of gm/I at mid-supply (2.7 /V at vgn
 against the 3.5 /V of the plan's budget. With 1 pF nodes the core drew 1.66 mA, 5.5 mW
 from 3.3 V. The node capacitance was lowered to 0.75 pF and the unit cell set at
 vgn 1.3 V, which brought the core to about 1.2 mA. The noise cost is about 1.2 dB of
-dynamic range.
+dynamic range. The unit cell finally chosen (three-times inputs, see below) has only 1.6 to
+2.0 /V of gm/I near vgn 1.3 V (``make sizing``), and the whole channel draws 4.94 mW at tt
+(ook_weak).
 
 Full-Q oscillation latched below the threshold
 ----------------------------------------------
@@ -102,3 +104,37 @@ Power close to the limit
 The first whole-channel run drew 5.88 mW at tt against 6 mW. The common-mode quads were
 doubled in length (half the current) and the gain stage's tails cut from 50 to 40 uA a side,
 with its loads raised to keep the gain. The filter slice fell from 5.18 to 4.73 mW.
+
+Logic counted two rising edges for each clock edge
+--------------------------------------------------
+
+In the first whole-channel start-up run the logic's start wait lasted 83 reference cycles
+instead of 148, and each coarse trial 18 instead of 36. The adc_bridge passes through the
+unknown state between its thresholds, and Verilog takes both 0 to X and X to 1 as rising
+edges, so the logic ran at twice the reference rate. The coarse search still landed within
+2 codes, because the limiter's edges were doubled as well. The d_cosim wrapper now reads an
+unknown input as low, and a short ngspice run put the first coarse trial at 22.4 us after a
+reset released at 1 us, as 148 cycles and the synchronisers give.
+
+Full-Q count at slow with a weak limiter
+----------------------------------------
+
+With limiter devices of 11 um, the full-Q oscillation at slow settled at 495 mV and counted
+4.2% below the .ac peak, because T1 and T2 compress earlier at 3.0 V. The limiter devices
+were doubled to 22 um, which halves their overdrive and limits the oscillation at a lower
+swing. The count error is now 0.54%, 1.26% and 0.73% at tt, slow and fast (oscillation).
+
+Limiter lowers the 1% THD level
+-------------------------------
+
+The limiter pair that holds the full-Q oscillation also compresses a Q 20 signal early. The
+ook_strong THD search gives 1% THD at 98 mV rms of differential output for 1.07 mV rms of
+noise, about 39 dB against the 42 dB of the dynamic range row (schematic, tt). The dynamic
+range bench is not built yet, and the row stays in the pending list with this figure.
+
+Q above 28 at the fast corner
+-----------------------------
+
+At fast the Q threshold sits at code 29, where the vernier is close to its cut-off and its
+step is small, so backing off 11 codes leaves Q at 30.5. ook_weak reads the first 0 after a
+1 as 1, and ook_strong the last. Both rows are met at tt and slow and stay pending for fast.

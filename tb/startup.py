@@ -7,7 +7,7 @@ import mixer
 
 RAMP = 5e-6
 RESET_AT = 0.9 * RAMP
-STOP = 52e-6
+STOP = 56e-6
 
 
 def body(run):

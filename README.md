@@ -19,14 +19,37 @@ through d_cosim with Icarus in every whole-channel testbench.
 
 ## Results
 
-RESULTS_TABLE
+The table holds the schematic figures of the runs named under it. Corners are tt (3.3 V,
+27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
+
+| row | limit | tt | slow | fast | bench, CPU time (tt / slow / fast) |
+|---|---|---|---|---|---|
+| osc_startup | at most 2 us | 0.33 us | 0.52 us | 0.13 us | oscillation, 207 / 320 / 227 s |
+| osc_count | at most 3% | 0.54% | 1.26% | 0.73% | oscillation |
+| q_loop_stable | at least 20 dB | 82 dB | 101 dB | 54 dB | oscillation |
+| bias_startup | at most 10 us | 0 us | 0 us | 0 us | bias_startup (plain deck, 2 s, timed outside the deck) |
+| ook_weak | 0 bit errors | 0 | 0 | 1 (open) | ook_weak, 555 / 675 / 542 s |
+| ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 778 / 1002 / 806 s |
+| power | at most 6 mW, tt | 4.94 mW | | | ook_weak |
+| startup_tuning | at most 4 codes, tt | STARTUP_FIGURE | | | startup, STARTUP_CPU |
+| logic_bench | 0 failures | 0 | | | logic_bench (Icarus, 44 cases), 5 s |
+| logic_reset | 0 unknown outputs | 0 | | | logic_reset (Icarus), under 1 s |
+| q_threshold_low (own) | at least 28 | 0 (open) | 5 (open) | 0 (open) | q_tracking, 90 / 206 / 99 s |
+| q_threshold_high (own) | at most 100 | above 127 (open) | above 127 (open) | above 127 (open) | q_tracking |
+
+The figures come from `signoff sim signoff/eggwake.toml BENCH --corner CORNER` runs of
+the committed circuits on 2026-12-24. The calibrated codes that each bench found by trim
+are 70 (F) and 65 (Q) at tt, 70 and 86 at slow, 41 and 18 at fast. The full-Q oscillation's
+Q thresholds are 76, 97 and 29. The rows of the model, the calibration bench, the dynamic
+range, the layout and the logic's flow are not built yet and stand in `signoff/pending`.
 
 Every figure above comes from the schematic (no block is drawn yet), from the run named in
-its row. Noise injected in the transient testbenches is an estimate from .noise: the mixer
-model carries a seeded Gaussian source sized so that the filter's output noise at f0 equals
-its .noise result, because ngspice's devices are silent in transient. Rows that are not met
-yet, and parts of the specification that are not built yet, are listed in `signoff/pending`
-with their reasons.
+its row. Noise injected in the transient testbenches is an estimate from .noise: ngspice's
+devices are silent in transient, so the mixer model carries a seeded Gaussian source sized so
+that the filter's output noise at f0 equals its .noise result (1.07 mV rms across
+f0 +/- f0/Q at the filter output, tt). The whole-channel benches run at reltol 1e-3, the
+oscillation bench at 1e-4. Rows that are not met yet, and parts of the specification that
+are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Operating condition
 
