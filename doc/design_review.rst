@@ -50,7 +50,8 @@ Plan review
      - Start waits 128 cycles, then for osc_det high over 16 cycles, with a 1024-cycle
        time-out. A count below half its target raises fail.
      - startup; logic_bench (late oscillation, stalled limiter)
-     - R4_RESULT
+     - startup_tuning met, 2 codes (startup, schematic, tt); logic_bench passes the late
+       oscillation and stalled limiter cases
    * - R5
      - The Q descent stopped 1 to 4 codes late and no back-off kept Q within 15 to 28.
      - serious

@@ -31,7 +31,7 @@ The table holds the schematic figures of the runs named under it. Corners are tt
 | ook_weak | 0 bit errors | 0 | 0 | 1 (open) | ook_weak, 555 / 675 / 542 s |
 | ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 778 / 1002 / 806 s |
 | power | at most 6 mW, tt | 4.94 mW | | | ook_weak |
-| startup_tuning | at most 4 codes, tt | STARTUP_FIGURE | | | startup, STARTUP_CPU |
+| startup_tuning | at most 4 codes, tt | 2 codes (coarse 72, trim 70) | | | startup, 1461 s |
 | logic_bench | 0 failures | 0 | | | logic_bench (Icarus, 44 cases), 5 s |
 | logic_reset | 0 unknown outputs | 0 | | | logic_reset (Icarus), under 1 s |
 | q_threshold_low (own) | at least 28 | 0 (open) | 5 (open) | 0 (open) | q_tracking, 90 / 206 / 99 s |
@@ -62,6 +62,9 @@ Q threshold and pull the full-Q oscillation. data is held low until done.
 You need the sign-off tool `signoff` on the PATH, with ngspice 45, Icarus Verilog and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 At present the run ends in SIGNOFF OPEN, because the rows in `signoff/pending` are open.
+On a clean clone on 2026-12-24, `.ci/run` took 30 minutes on 8 cores (signoff runs the
+benches side by side; the spec check took 1789 s) and ended in SIGNOFF OPEN with the figures
+of the table above.
 
 On a fresh machine these two commands do all the set-up (a Python environment in
 `build/venv` and the logic's Icarus builds) and then run:
