@@ -1,4 +1,16 @@
 * 7-bit code DAC
+
+* half-cell replica for vgp, shared with the sizing script so that both use the same devices
+.subckt vgp_replica vgn vmid vgp vdd vss
+* one sixth of the filter unit (MN1 2.7u, MN3 1.8u, MP2 5.7u, MP4 5.4u), so its tail is the
+* kit's narrowest, and about 17 uA at mid code
+XMRN3 rn vgn vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+XMRN1 vgp vmid rn vss sg13_hv_nmos w=0.45u l=0.45u as=0.216p ad=0.216p ps=1.86u pd=1.86u
+XMRP2 vgp vmid rp vdd sg13_hv_pmos w=0.95u l=0.45u as=0.456p ad=0.456p ps=2.86u pd=2.86u
+* tail gate tied to the stack output, so vgp is where the p side carries the n side current
+XMRP4 rp vgp vdd vdd sg13_hv_pmos w=0.9u l=0.45u as=0.432p ad=0.432p ps=2.76u pd=2.76u
+.ends vgp_replica
+
 .subckt code_dac d0 d1 d2 d3 d4 d5 d6 d0b d1b d2b d3b d4b d5b d6b vgn vgp ib vdd vss loffset=174.8u
 
 * string lengths
@@ -108,14 +120,8 @@ XCN vgn vss cap_cmim w=18.3u l=18.3u
 XRMID1 vdd vmid vss rppd w=0.5u l=790u
 XRMID2 vmid vss vss rppd w=0.5u l=790u
 
-* half-cell replica for vgp
-* one sixth of the filter unit (MN1 2.7u, MN3 1.8u, MP2 5.7u, MP4 5.4u), so its tail is the
-* kit's narrowest, and about 17 uA at mid code
-XMRN3 rn vgn vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XMRN1 vgp vmid rn vss sg13_hv_nmos w=0.45u l=0.45u as=0.216p ad=0.216p ps=1.86u pd=1.86u
-XMRP2 vgp vmid rp vdd sg13_hv_pmos w=0.95u l=0.45u as=0.456p ad=0.456p ps=2.86u pd=2.86u
-* tail gate tied to the stack output, so vgp is where the p side carries the n side current
-XMRP4 rp vgp vdd vdd sg13_hv_pmos w=0.9u l=0.45u as=0.432p ad=0.432p ps=2.76u pd=2.76u
+* half-cell replica for vgp (vgp_replica, above)
+XREP vgn vmid vgp vdd vss vgp_replica
 
 * vgp decoupling, to vdd
 * 0.5 pF: the replica drives it with only about 6 uA at code 0

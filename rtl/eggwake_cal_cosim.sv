@@ -14,16 +14,16 @@ module eggwake_cal_cosim (
   logic       data, lim_en, done, fail, lim_en_n;
   logic [6:0] f_code, q_code, f_code_n, q_code_n;
 
-  // Pack the pins in pin-table order, first pin in the top bit
-  // The outputs take two vectors, because ngspice's ivlng stalls on a port
-  // wider than 32 bits.
-  logic [24:0] known;
+  logic [$bits(inputs)-1:0] known;
 
   // Read an unknown input as low. The input bridges pass through X between their
   // thresholds, and 0-X-1 would otherwise give the logic two rising edges.
   always_comb
-    for (int i = 0; i < 25; i++) known[i] = (inputs[i] === 1'b1);
+    for (int i = 0; i < $bits(inputs); i++) known[i] = (inputs[i] === 1'b1);
 
+  // Pack the pins in pin-table order, first pin in the top bit
+  // The outputs take two vectors, because ngspice's ivlng stalls on a port
+  // wider than 32 bits.
   assign {clk_ref, rst_n, start, load, f_load, q_load, backoff, lim_clk, osc_det} = known;
   assign outputs     = {data, f_code, q_code, lim_en, done, fail};
   assign complements = {f_code_n, q_code_n, lim_en_n};

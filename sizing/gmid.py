@@ -2,6 +2,7 @@
 # Filter core sizing from gm/ID tables
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -19,6 +20,7 @@ SPICEINIT = "\n".join(f"osdi '{KIT}/osdi/{name}.osdi'" for name in
                       ("psp103", "psp103_nqs", "r3_cmc", "mosvar")) + "\n"
 HEADER = f""".lib {KIT}/models/cornerMOShv.lib mos_tt
 .include {ROOT}/cir/bpf_core.sp
+.include {ROOT}/cir/code_dac.sp
 .option method=gear reltol=1e-4
 .temp 27
 """
@@ -69,10 +71,7 @@ vdd vdd 0 3.3
 vgn vgn 0 {vgn}
 rm1 vdd vmid 20k
 rm2 vmid 0 20k
-XR1 vgp vmid rs 0 sg13_hv_nmos w=0.45u l=0.45u as=0.216p ad=0.216p ps=1.86u pd=1.86u
-XR3 rs vgn 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.144p ad=0.144p ps=1.56u pd=1.56u
-XR2 vgp vmid rp vdd sg13_hv_pmos w=0.95u l=0.45u as=0.456p ad=0.456p ps=2.86u pd=2.86u
-XR4 rp vgp vdd vdd sg13_hv_pmos w=0.9u l=0.45u as=0.432p ad=0.432p ps=2.76u pd=2.76u
+XREP vgn vmid vgp vdd 0 vgp_replica
 vsense vdd vdds 0
 vin in 0 dc 1.62 ac 1
 vout out 0 1.62
@@ -95,6 +94,16 @@ echo "gm $&gm"
             sys.exit(f"unit cell run at vgn {vgn} printed no result")
         rows.append((vgn, values["gm"], abs(values["supply"])))
     return rows
+
+
+def units(name):
+    """Width of a bpf_core instance in unit inverters, read from the netlist."""
+    text = (ROOT / "cir" / "bpf_core.sp").read_text()
+    unit = re.search(r"^\.subckt bpf_inverter .*\bwn=([0-9.]+)u", text, re.M)
+    device = re.search(rf"^{name} .*\bwn=([0-9.]+)u", text, re.M)
+    if not unit or not device:
+        sys.exit(f"cir/bpf_core.sp has no unit inverter or no {name} with a wn")
+    return float(device.group(1)) / float(unit.group(1))
 
 
 def main():
@@ -121,8 +130,9 @@ def main():
     print(f"gm1 for {F0 / 1e6:.0f} MHz with C {C_NODE * 1e12:.2f} pF and a = {ALPHA:g}: "
           f"{gm1 * 1e3:.3f} mS, {gm1 / gm_unit:.2f} units at vgn 1.3 V")
     print(f"oscillation threshold: gm3 = {threshold:.2f} gm1 before the losses; the netlist's "
-          f"T3 main (1.88 units), limiter pair and vernier (1.18 units) were set by trim runs "
-          f"to put it near Q code 64 at tt")
+          f"T3 main ({units('XT3mp'):.2f} units), limiter pair and vernier "
+          f"({units('XT3vp'):.2f} units) were set by trim runs (q_tracking) to put it inside "
+          f"the vernier's range")
     print(f"C3 = a C = {ALPHA * C_NODE * 1e12:.2f} pF")
 
 

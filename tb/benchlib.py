@@ -192,7 +192,8 @@ def q_threshold(run, f_code, tag, above=None):
         raise BenchError(f"the core does not oscillate at q_code 127 with F code {f_code}")
     if first == 0:
         return 0
-    fine_codes = list(range(first - 7, first))
+    below = coarse_codes[coarse_codes.index(first) - 1]
+    fine_codes = list(range(below + 1, first))
     fine = unstable(run, f"{tag}_fine", [(f_code, q) for q in fine_codes])
     return measure.first_unstable(fine_codes + [first], fine + [True])
 

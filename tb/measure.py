@@ -94,20 +94,6 @@ def first_unstable(codes, unstable):
     return None if first is None else codes[first]
 
 
-def threshold_code(codes, inverse_q):
-    """Code at which a straight line through 1/Q reaches zero."""
-    codes = np.asarray(codes, dtype=float)
-    inverse_q = np.asarray(inverse_q, dtype=float)
-    if codes.ndim != 1 or codes.size < 2 or codes.size != inverse_q.size:
-        raise MeasureError("need at least two codes with their 1/Q")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(inverse_q))):
-        raise MeasureError("codes or 1/Q hold nan or inf")
-    slope, intercept = np.polyfit(codes, inverse_q, 1)
-    if slope >= 0:
-        raise MeasureError("1/Q does not fall with the code")
-    return -intercept / slope
-
-
 def edge_times(t, v, level, kind="both"):
     """Times at which v crosses level (linear interpolation)."""
     t, v = _arrays(t, v)

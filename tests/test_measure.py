@@ -39,15 +39,6 @@ def test_ac_peak_rejects_edge_and_garbage():
         measure.ac_peak(freq[:2], [1.0, 2.0])
 
 
-def test_threshold_code_extrapolates_and_checks_slope():
-    codes = np.array([10, 20, 30, 40])
-    assert measure.threshold_code(codes, 0.005 * (70 - codes)) == pytest.approx(70)
-    with pytest.raises(measure.MeasureError):
-        measure.threshold_code(codes, 0.005 * (codes - 70))
-    with pytest.raises(measure.MeasureError):
-        measure.threshold_code([10], [0.1])
-
-
 def square(f, duration, step=0.1e-9, phase=0.0):
     t = np.arange(0, duration, step)
     return t, np.where(np.sin(2 * np.pi * f * t + phase) > 0, 1.2, 0.0)
