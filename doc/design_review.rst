@@ -228,7 +228,7 @@ Review of the changes
      - serious
      - The replica is a scaled copy of the unit cell, and the LSB is 1.6 mV (0.6% of f0).
      - trim; crossings
-     - The F step is 0.125 MHz (0.6%) near 20 MHz at tt (.ac sweep of the slice). The supply sensitivity has not been run again, it is part of the pending crossings.
+     - The F step is 0.122 MHz (0.61%) near 20 MHz at tt: 19.63 to 20.36 MHz over F codes 67 to 73 at Q code 65 (the oscillation bench's trim_f_final .ac runs, schematic, tt, in the clean-clone CI run of 2026-12-24). The supply sensitivity has not been run again, it is part of the pending crossings.
    * - D6
      - Output noise at Q 20 is about 1.4 mV at fast, above the 0.9 mV budget.
      - minor
