@@ -10,6 +10,9 @@ all: cosim $(VENV)/ready
 include rtl/rtl.mk
 include layout/layout.mk
 include tb/sweeps.mk
+include model/model.mk
+include flow/flow.mk
+include doc/datasheet.mk
 
 # Python for the benches and tests
 $(VENV)/ready: requirements.txt

@@ -40,8 +40,9 @@ Plan review
      - serious
      - Both strings fed from bias_gen's constant-gm current and stand on a threshold replica.
      - cal_q rows; crossings
-     - Built so. The crossings run in CI (see W6); the cal_q rows are pending with the
-       calibration bench.
+     - Built so. The crossings run in CI (see W6). cal_q_min is open: the extracted Q at the
+       model's calibrated codes is 14.7, 17.9 and 13.8 at tt, slow and fast, and 12.7 to 21.6
+       on 19 of 20 seeds (calibration bench, signoff sim of 2026-12-25, model fitted to the extracted core), because the fine Q descent stops early on noise (see R5).
    * - R3
      - A live input during calibration holds osc_det high below threshold and pulls the
        full-Q oscillation.
@@ -49,7 +50,11 @@ Plan review
      - The mixer is quiet during calibration, stated as an operating condition in the README.
        data is low until done.
      - model run with a weak carrier
-     - Condition stated. data gating checked in logic_bench. The model run is pending.
+     - Condition stated. data gating checked in logic_bench. make calibration-carrier with a
+       20 MHz carrier 15 dB over the output noise raised fail at tt, slow and fast: the coarse
+       search ended 2 to 5 F codes high and the Q descent ran 17 to 32 codes past the
+       threshold, so the oscillation did not regrow for the fine count (run of 2026-12-25,
+       model fitted to the extracted core).
    * - R4
      - The first count opened before the bias and the oscillation were ready.
      - serious
@@ -64,7 +69,9 @@ Plan review
      - serious
      - Two-speed descent, back-off 10, benches back off by backoff + 1.
      - logic_bench with a decaying channel; cal_q rows
-     - logic_bench passes. cal_q rows pending.
+     - logic_bench passes. Open: on the model the fine descent stops 2 to 7 codes below the
+       .ac threshold, because near the threshold the mixer's noise trips the slicer now and
+       then (calibration bench, signoff sim of 2026-12-25, model fitted to the extracted core). cal_q_min, cal_q_mismatch and cal_f0_model (fast) are in signoff/pending.
    * - R6
      - The full-Q oscillation runs 1 to 10% from the small-signal f0, which the fine count
        could not allow for.
@@ -72,7 +79,9 @@ Plan review
      - Only the coarse bits are counted at full Q. The fine bits are counted at threshold + 3.
      - osc_count; calibration rows
      - osc_count 0.64% (tt), 1.05% (slow), 0.56% (fast) (CI run of 2026-12-25, extracted core). The fine count at
-       threshold + 3 is the logic's, checked in logic_bench. The calibration bench is pending.
+       threshold + 3 is the logic's, checked in logic_bench. On the model, cal_f0_model gives
+       0.59% (tt) and 0.72% (slow), and model_agreement 0.03 to 0.05%; at fast threshold + 3 lay
+       below the threshold after the early stop of R5 and the error was 2.10% (calibration bench, signoff sim of 2026-12-25, model fitted to the extracted core).
    * - R7
      - The CPU budget left out several runs, so CI could not finish in 30 minutes.
      - serious
@@ -191,7 +200,9 @@ Second reading of the plan
        made stronger while the logic counts at full Q (C5).
      - osc_count
      - osc_count 0.64%, 1.05% and 0.56% at tt, slow and fast (CI run of 2026-12-25, extracted core). The model's
-       amplitude-dependent f0 is pending with the model.
+       amplitude-dependent f0 is built (kappa, fitted from the full-Q transient with each clamp:
+       -2.1% at 445 mV with the strong clamp and -14% at 1.06 V with the receive clamp at tt)
+       (calibration bench, signoff sim of 2026-12-25, model fitted to the extracted core).
 
 Review of the changes
 ---------------------
@@ -235,7 +246,9 @@ Review of the changes
      - serious
      - Follows D1.
      - calibration bench
-     - Pending with the calibration bench.
+     - The calibration on the model keeps its fine trials oscillating at tt and slow; at fast
+       and on seed 11 threshold + 3 lay below the threshold after the early stop of R5
+       (calibration bench, signoff sim of 2026-12-25, model fitted to the extracted core).
    * - D5
      - The F step was 1.6% and f0 moved from 24.3 to 16.3 MHz between 3.0 and 3.6 V, because
        the vgp replica did not match the filter's cells.
@@ -469,8 +482,9 @@ way, by a second such reviewer, after the runs in the failure note on the full-Q
      - minor
      - Kept so, because the strong clamp's rest damping is larger than 3 codes.
      - startup; calibration bench
-     - startup_tuning met, 1 code (CI run of 2026-12-25, extracted core); the calibration
-       bench is not built yet.
+     - startup_tuning met, 1 code (CI run of 2026-12-25, extracted core). The calibration
+       bench runs the fine count at threshold + 3 with the receive clamp on the model, see R6
+       (calibration bench, signoff sim of 2026-12-25, model fitted to the extracted core).
    * - C5-5
      - A switch stacked on the extra sink costs headroom at slow.
      - minor
@@ -503,3 +517,121 @@ way, by a second such reviewer, after the runs in the failure note on the full-Q
      - The logic's existing failure paths cover both.
      - logic_bench (no_oscillation, threshold_at_126)
      - Both cases end in fail; logic_bench checks that the clamp is on only at full Q.
+
+Review of the calibration detection
+-----------------------------------
+
+The calibration on the model stopped the fine Q descent 2 to 7 codes below the threshold (see the design
+failures). Before any repair, one reviewer with no part in the design read the specification, the plan,
+the logic, the detector, slicer and model sources and the failure note, and worked the candidate fixes
+by hand. Nothing was simulated for this review, and nothing below is built yet. The reviewer recommends a
+fixed calibration level of about 80 mV from an rppd divider of vdd in place of vth while lim_en is high,
+together with a fine descent that steps on only while osc_det was high over all of the last 64 cycles,
+and with F6, F7 and F8 done alongside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 35 28 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F1
+     - serious
+     - A fine-descent rule on osc_det alone, at vth 25 mV, still stops late: one code below the
+       threshold osc_det is high about 64% of the time and the noise envelope changes only
+       every 4.3 us, so all of the last 64 cycles high passes in about 28% of steps. About 10%
+       of runs (27% at twice the noise power) would stop two or more codes late.
+     - Use a window rule only together with a raised calibration level.
+     - logic_bench case with osc_det chattering below the threshold; calibration at tt, slow,
+       fast and on 20 seeds
+   * - F2
+     - serious
+     - The coarse descent has the same weakness: at twice the noise power osc_det is high over
+       8 cycles 5 to 6 codes below the threshold, q_code + 6 lands at or below it, and the
+       recovery wait accepts noise as a steady oscillation.
+     - The raised calibration level, at which the decaying oscillation drops out within about
+       two codes.
+     - calibration bench printing the coarse stop code; the chattering logic_bench case
+   * - F3
+     - serious
+     - Calibration depends on the SoC's vth. At 10 to 15 mV the noise trips even at Q 20 and
+       the descent walks 15 to 30 codes past the threshold; above about 100 mV the model's
+       envelope never reaches the trip and the start times out with fail.
+     - While lim_en is high, compare against an internal level instead of vth.
+     - calibration bench on the model at vth 10 and 300 mV
+   * - F4
+     - serious
+     - A calibration offset added to vth moves with vth and, as a current into the slicer, with
+       the bias overdrive (about 30 mV at slow with wcs resistors and 90 mV at fast with bcs
+       for a nominal 55 mV).
+     - Replace vth while lim_en is high by a level from an rppd divider of vdd, switched with
+       the channel's lim_on and lim_off.
+     - DC trip sweep with lim_en high in the detector and slicer deck at every corner and
+       crossing
+   * - F5
+     - serious
+     - A raised level of about 80 mV with the present 16-quiet-cycle rule still misses a nearly
+       lossless code below the threshold in about 9% of steps at twice the noise power.
+     - Keep stepping only while osc_det was high over all of the last 64 cycles of each step.
+     - chattering logic_bench case; calibration on 20 seeds at fast
+   * - F6
+     - serious
+     - The slicer's offset under mismatch was never measured. The four 1u/1u PMOS inputs give
+       about 9 to 10 mV sigma at the trip, 30 mV at 3 sigma against vth 25 mV, and any
+       calibration level moves by the same amount. The model's slicer is ideal.
+     - Input devices of 4u/4u (about 2.5 mV at the trip).
+     - detector and slicer deck on 20 mismatch seeds with lim_en low and high; ook_weak at the
+       lowest-trip seed
+   * - F7
+     - serious
+     - The Q-against-level sweep shows Q rising by a fifth to a third about 6 dB under the 1%
+       THD level, worth 2.4 to 3.8 codes. If the loop causes it, a running oscillation holds
+       down to about 3 codes below the .ac threshold on transistors, which the model's tanh
+       limit cannot show.
+     - Show it first; if real, find the threshold from below with the oscillation quenched and
+       add an expansion term to the model.
+     - ring-down of the transistor slice from full Q with q_code stepped to 1 to 4 codes below
+       the threshold, at tt and slow (make target)
+   * - F8
+     - minor
+     - The model cannot test a calibration level as it stands: osc_det compares only with vth,
+       and the gain stage's swing and the squarer's slope are fixed design values at every
+       corner, so its envelope ceiling (about 117 mV) leaves little room above 80 mV.
+     - A calibration-level parameter selected by lim_en; the detector chain fitted from the
+       detector and slicer deck at the same corner.
+     - calibration bench printing the level and the full-Q envelope; a test that the model
+       declares the parameter
+   * - F9
+     - minor
+     - With a raised level and a window rule the code just above the threshold can read as
+       gone, one code high in Q.
+     - None if the fitted receive limit stays above about 0.27 V.
+     - cal_q_max and cal_q_mismatch
+   * - F10
+     - minor
+     - A weak in-band carrier still drives the descent about 7 codes below the threshold at 80
+       mV (18 at 25 mV).
+     - Keep the operating condition and take the datasheet statement again.
+     - make calibration-carrier
+   * - F11
+     - minor
+     - At back-off the core is still oscillating, done rises 2 us later, and the ring-down
+       lasts up to 2.75 us, so data can pulse for up to about 1 us with no input.
+     - Set the back-off wait to 32 cycles, or keep the calibration level until done.
+     - transistor slice run stepping q from threshold + 3 to the backed-off code; logic_bench
+       check that data stays low after done
+   * - F12
+     - minor
+     - Deciding on the limiter's edge count does not help: narrowband noise near the threshold
+       gives zero crossings near f0, which is how the fast corner picked F code 39 for 42.
+     - Rejected.
+     - none
+   * - F13
+     - minor
+     - A fixed change of the fine-count margin or of the back-off cannot remove a spread of 2
+       to 7 codes.
+     - Rejected.
+     - none

@@ -356,3 +356,91 @@ move to 25 mV. None changes the ring-down's 4.9 time constants, and the row stay
 none at slow. What could close it is a detector that discharges faster than the filter
 rings down, so that its lag and the noise's hold come out of the 2.5 us; a lower Q at the
 backed-off code is not open, because the mismatch run already reaches Q 16.8 at slow.
+
+Model damping fitted on too coarse a Q grid
+-------------------------------------------
+
+The first calibration bench read the filter at six Q codes (0, 24, 48, 72, 96, 127) and
+fitted its damping with eight polynomial terms. The fit missed a grid point by 0.018 of
+1/Q, about five Q codes near the threshold, and the bench refused it. The damping is
+curved over the Q codes, because the vernier's gm grows faster than its code above the
+knee. The grid now holds eleven Q codes, dense from 16 to 64 where the threshold lies at
+the corners and on mismatch seeds, and the fit uses twelve terms weighted towards zero
+damping. The first tt run missed by 0.0088 overall and by 0.0017 within 0.15 of zero
+(calibration, signoff sim at tt, 2026-12-25).
+
+Model parameters dropped without an error
+-----------------------------------------
+
+In the same first run the model's own .ac gave Q 17.4 at the final codes, where the fitted
+damping gave 19.6 and the extracted core 19.7. ngspice had dropped four of the new damping
+terms from the model card with only a warning ("unrecognized parameter"), because the
+Verilog-A source still declared the eight terms of the first fit. The source now declares
+every fitted term, every bench treats that warning as a failed run, and a test checks that
+the model declares each term that the fit writes.
+
+Model input gain low by the damping
+-----------------------------------
+
+With a 15 dB in-band carrier on the mixer, the model's calibration ended on the same codes
+as without it, against the plan's finding that a weak carrier holds the oscillation detector
+high below the threshold. The fit had multiplied the grid's g, which is already the peak gain
+times the damping, by the damping once more, so the model's input gain and with it the
+mixer's noise and the carrier were about eight times too small at Q 20. The fit now takes g
+as it is read, and its test checks the recovered g of a known resonator. Every calibration
+figure above was taken again after the fix.
+
+Resonator fit refused near the threshold
+----------------------------------------
+
+On one mismatch seed the grid point F 0, Q 32 lay 0.002 of damping from the threshold, and
+the fit of its inverse response missed by 2.3% against a 2% bound. The miss was measured
+against the inverse response point by point, which passes close to zero at the pole, so a
+small absolute miss there read as a large one. It is now measured against the largest
+inverse response in the window, and the resonator test includes damping of 0.0003 and
+-0.0005.
+
+Calibrated Q below 15 on the model
+----------------------------------
+
+Once the model's input gain was right, the calibration on the model backed off to Q codes
+that give Q 14.7 at tt on the extracted core (F code 58, Q code 24), and Q 13.8 to 19.9 on
+the first twelve mismatch seeds, against the row's 15 to 28 (calibration, `signoff sim` at
+tt with 20 seeds, 2026-12-25). The fine Q descent stopped 2 to 7 codes below the .ac
+threshold of the fitted model (34 against 39 at tt), and at fast 7 codes below it (40
+against 47), where the plan allowed one code of stop lag. Below the threshold the filter's Q is still far above 20, so the mixer's noise at
+the filter output grows as the square root of Q, and the gain stage and the squarer turn it
+into an envelope that crosses the slicer's 25 mV trip now and then. The descent steps on
+while osc_det is not low for the last 16 reference cycles, so the noise carries it past the
+threshold. On one seed (11) the descent stopped so far below the threshold that the
+oscillation did not regrow at threshold + 3, and the logic raised fail with F code 64
+(2.79% from 20 MHz). At fast, threshold + 3 still lay below the threshold, the fine count
+read a weak, noise-driven response and picked F code 39 where 42 was nearest, so the model's
+calibrated f0 missed by 2.10% (Q 13.8).
+
+The row stays open in `signoff/pending`. No repair has been tried yet. What could close it:
+a detection level for calibration well above the noise envelope near the threshold (for
+example a slicer offset that lim_en adds, since a just-growing oscillation saturates the gain
+stage), or a descent that counts the high cycles of osc_det in a window instead of asking for
+16 quiet cycles. Either changes the architecture and needs its review first.
+
+Calibration bench stopped by a d_cosim time reversal
+----------------------------------------------------
+
+At fast the model's calibration finished with done, but the bench failed, because the log
+held "Error: time reversal (0.000553750793->0.0005537507719) in Icarus Shim VPI!": ngspice
+had rejected a step of 21 ps after the logic had moved on. A reversal that short cannot
+reorder the logic's events, whose clocks run at 25 and 125 ns. The bench runner now reports
+reversals up to 100 ps and leaves them out of its failure check, and fails on longer ones,
+with tests of both cases.
+
+Model fault first drawn too large
+---------------------------------
+
+The model fault first drew the F DAC's offset resistor at twice its length. f0 then rose
+to 38 to 46 MHz over the whole F range at tt, the fit refused the grid as one whose code
+axes look exchanged (ln f0 spanned 0.18 over F codes against a 0.2 floor), and at fast the
+mixer noise could not be sized inside its 10 to 30 MHz sweep, so the bench failed instead of
+printing a moved figure. The fault now draws it 70 um too long (f0 at F code 0 about 26 MHz
+at tt), the axis check's floor is 0.1 (an exchanged grid spans about 0.01), and the
+calibration bench sizes its noise over 5 to 50 MHz.

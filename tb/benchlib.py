@@ -18,11 +18,31 @@ OPTIONS = ".option method=gear reltol={reltol:g} abstol=1e-10 vntol=1e-5 gmin=1e
 # extracted core's resistor segments and then converges, and a run that does not converge
 # ends in one of these messages.
 FAILURE = re.compile(r"(simulation\(s\) aborted|Timestep too small|Error:|error on line|"
-                     r"Unable to find|could not find|no convergence|mismatched XSPICE)", re.I)
+                     r"Unable to find|could not find|no convergence|mismatched XSPICE|"
+                     r"unrecognized parameter)", re.I)
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# d_cosim's Icarus shim reports a step that ngspice rejects after the logic has moved on.
+# A reversal far below a limiter half-period cannot reorder the logic's events, so reversals
+# up to COSIM_REVERSAL are reported and taken out of the failure check; longer ones fail.
+COSIM_REVERSAL = 100e-12
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!$", re.M)
+
+
+def cosim_checked(log, tag):
+    """The log without d_cosim's time reversals that are too short to matter."""
+    steps = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
+    if not steps:
+        return log
+    if max(steps) > COSIM_REVERSAL:
+        return log
+    progress(f"{tag}: d_cosim reported {len(steps)} time reversal(s) of at most "
+             f"{max(steps) * 1e12:.1f} ps, each under {COSIM_REVERSAL * 1e12:g} ps")
+    return REVERSAL.sub("", log)
 
 
 def progress(text):
@@ -62,7 +82,7 @@ class Run:
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / f"{tag}.log").write_text(log)
-        bad = FAILURE.search(log)
+        bad = FAILURE.search(cosim_checked(log, tag))
         if result.returncode != 0 or bad:
             reason = bad.group(0) if bad else f"exit {result.returncode}"
             raise BenchError(f"ngspice run {tag} failed ({reason}); see {self.folder / (tag + '.log')}")
@@ -174,12 +194,12 @@ def slice_deck(run, f_code, q_code, stimulus, control, q_sources=None, clamp=Non
 AC_STIMULUS = "Vsp srcp 0 dc 0 ac 0.5\nVsn srcn 0 dc 0 ac -0.5"
 
 
-def ac_responses(run, tag, codes, f_low=5e6, f_high=50e6, points=1800, clamp=None):
+def ac_responses(run, tag, codes, f_low=5e6, f_high=50e6, points=1800, clamp=None, scale="lin"):
     """Differential response of the filter at each (f_code, q_code)."""
     control = []
     for index, (f_code, q_code) in enumerate(codes):
         control += [code_alters("f", f_code, run.vdd), code_alters("q", q_code, run.vdd),
-                    f"ac lin {points} {f_low:g} {f_high:g}",
+                    f"ac {scale} {points} {f_low:g} {f_high:g}",
                     "let h = v(outp) - v(outn)",
                     f"wrdata {tag}_{index}.txt h", "destroy all"]
     run.ngspice(tag, slice_deck(run, codes[0][0], codes[0][1], AC_STIMULUS, "\n".join(control),

@@ -82,12 +82,15 @@ def logic_block(run):
     return "\n".join(lines)
 
 
-def channel_deck(run, supply, stimulus, logic, control):
+def copy_logic(run):
+    """Put the logic's build beside the deck, because ngspice folds the path to lower case."""
     if not COSIM.exists():
         raise benchlib.BenchError(f"{COSIM} is missing; run make cosim first")
-
-    # copy the logic beside the deck, because ngspice folds the path to lower case
     shutil.copy(COSIM, run.folder / "eggwake_cal_cosim.vvp")
+
+
+def channel_deck(run, supply, stimulus, logic, control):
+    copy_logic(run)
     return "\n".join([
         "* eggwake channel", run.preamble(channel=True, reltol=RELTOL),
         supply,

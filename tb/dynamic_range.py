@@ -19,6 +19,12 @@ def body(run):
     search = benchlib.thd_search(run, found, tag="dr_thd")
     benchlib.progress(f"1% THD at {search['in_limit'] * 1e3:.2f} mV peak differential input")
 
+    # keep the THD points and the noise for the datasheet
+    points = np.column_stack([search["amplitudes"], search["outputs"], search["distortions"],
+                              np.full(len(search["amplitudes"]), noise)])
+    np.savetxt(run.folder / "thd_points.csv", points, delimiter=",", fmt="%.6g",
+               header="in_peak_v,out_rms_v,thd,noise_v_rms", comments="")
+
     benchlib.figure("f_code", found["f_code"])
     benchlib.figure("q_code", found["q_code"])
     benchlib.figure("q", q)

@@ -4,20 +4,27 @@ import numpy as np
 import benchlib
 import measure
 
-# noise sample interval, ten samples a cycle at f0
-# trrandom holds each sample, so every step is a breakpoint; 5 ns costs a fifth less CPU
-# than 2.5 ns in the slice, and its sinc droop at f0 (0.14 dB) is corrected in sigma.
-NOISE_STEP = 5e-9
+# Noise tones from f0/2 to 3 f0/2, far wider than the filter's passband (f0/Q, about 1 MHz),
+# at a spacing whose 80 us period outlasts every run (56 us at most).
+NOISE_SPAN = 0.5
+NOISE_SPACING = 12.5e3
+
+# held-sample interval, ten samples a cycle at f0
+HELD_STEP = 5e-9
+
+# .noise and .ac sweep: points, lowest and highest frequency
+SWEEP = (401, 10e6, 30e6)
 
 
-def noise_and_gain(run, f_code, q_code, tag="noise"):
+def noise_and_gain(run, f_code, q_code, tag="noise", sweep=SWEEP):
     """Output noise density of the filter slice and its differential gain, from .noise and .ac."""
+    points, f_low, f_high = sweep
     control = "\n".join([
-        "noise v(outp,outn) Vsp lin 401 10meg 30meg",
+        f"noise v(outp,outn) Vsp lin {points} {f_low:g} {f_high:g}",
         "setplot noise1",
         f"wrdata {tag}_out.txt onoise_spectrum",
         "setplot const",
-        "ac lin 401 10meg 30meg",
+        f"ac lin {points} {f_low:g} {f_high:g}",
         "let h = v(outp) - v(outn)",
         f"wrdata {tag}_gain.txt h"])
     run.ngspice(tag, benchlib.slice_deck(run, f_code, q_code, benchlib.AC_STIMULUS, control))
@@ -31,27 +38,55 @@ def noise_and_gain(run, f_code, q_code, tag="noise"):
     return noise[:, 0], density, np.hypot(gain[:, 1], gain[:, 2])
 
 
-def input_noise(run, f_code, q_code, f0, q):
+def input_noise(run, f_code, q_code, f0, q, sweep=SWEEP):
     """Differential source noise that gives the slice's own output noise at f0."""
-    freq, density, gain = noise_and_gain(run, f_code, q_code)
+    freq, density, gain = noise_and_gain(run, f_code, q_code, sweep=sweep)
     k = int(np.argmin(np.abs(freq - f0)))
     referred = density[k] / gain[k]
     output_rms = measure.integrated_noise(freq, density, f0 - f0 / q, f0 + f0 / q)
     benchlib.progress(f"noise: output {output_rms * 1e3:.3f} mV rms across f0 +/- f0/Q, "
                       f"input-referred {referred * 1e9:.1f} nV/rtHz (estimate from .noise)")
-    return dict(density=referred, output_rms=output_rms, gain=gain[k], f0=f0)
+    return dict(density=referred, output_rms=output_rms, gain=gain[k], f0=f0, seed=run.seed)
 
 
 def noise_sources(noise, until=None):
     """Gaussian noise on each side, half the differential power each, seeded by the run."""
-    # held samples have a density of sigma^2 2 Ts sinc^2(f Ts), one-sided
-    sigma = noise["density"] / np.sqrt(2) / np.sqrt(2 * NOISE_STEP) / np.sinc(noise["f0"] * NOISE_STEP)
+    # Each side is a sum of equal tones with random phases, driven as current sources into
+    # 1 ohm. Held samples (trrandom) are avoided because every sample is a breakpoint, and
+    # ngspice cuts its step at each. The density is the .noise estimate at f0, held flat
+    # across the span, so the transient noise is an estimate as well.
+    f0 = noise["f0"]
+    half = int(round(NOISE_SPAN * f0 / NOISE_SPACING))
+    frequencies = f0 + NOISE_SPACING * np.arange(-half, half + 1)
+
+    # tone power a side, density^2 / 2 over one spacing
+    amplitude = noise["density"] * np.sqrt(NOISE_SPACING)
+    generator = np.random.default_rng(noise.get("seed", 1))
     gate = "1" if until is None else f"(time < {until:g} ? 1 : 0)"
+    lines = []
+    for side in ("p", "n"):
+        lines.append(f"Rraw{side} raw{side} 0 1")
+        phases = generator.uniform(0, 360, frequencies.size)
+        for index, (frequency, phase) in enumerate(zip(frequencies, phases)):
+            lines.append(f"Iraw{side}{index} 0 raw{side} "
+                         f"sin(0 {amplitude:.6g} {frequency:.10g} 0 0 {phase:.4f})")
+    lines.append(f"Bnp srcp noisep v = v(rawp) * {gate}")
+    lines.append(f"Bnn srcn noisen v = v(rawn) * {gate}")
+    return "\n".join(lines)
+
+
+def held_noise_sources(noise):
+    """Seeded held samples on each side, for decks of a few nodes such as the channel model."""
+    # In a transistor deck every held sample is a breakpoint that costs a cut step, but a deck
+    # of a few nodes spends far less on those steps than on a thousand tone sources. The held
+    # samples' density, sigma^2 2 Ts sinc^2(f Ts), is set to the .noise estimate at f0.
+    sigma = (noise["density"] / np.sqrt(2) / np.sqrt(2 * HELD_STEP)
+             / np.sinc(noise["f0"] * HELD_STEP))
     return "\n".join([
-        f"Vrawp rawp 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:g} 0)",
-        f"Vrawn rawn 0 trrandom(2 {NOISE_STEP:g} 0 {sigma:g} 0)",
-        f"Bnp srcp noisep v = v(rawp) * {gate}",
-        f"Bnn srcn noisen v = v(rawn) * {gate}"])
+        f"Vrawp rawp 0 trrandom(2 {HELD_STEP:g} 0 {sigma:g} 0)",
+        f"Vrawn rawn 0 trrandom(2 {HELD_STEP:g} 0 {sigma:g} 0)",
+        "Bnp srcp noisep v = v(rawp)",
+        "Bnn srcn noisen v = v(rawn)"])
 
 
 def step_sources(at, differential, noise, noise_until=None):

@@ -8,6 +8,8 @@ import mixer
 RAMP = 5e-6
 RESET_AT = 0.9 * RAMP
 STOP = 56e-6
+SEARCH_FROM = RESET_AT + 1e-6
+Q_MOVED = 126.5
 
 
 def body(run):
@@ -18,8 +20,10 @@ def body(run):
     supply = f"Vdd vdd 0 pwl(0 0 {RAMP:g} {run.vdd:g})"
     stimulus = "\n".join([mixer.noise_sources(noise), "Vsp noisep 0 0", "Vsn noisen 0 0"])
     logic = channel.logic_inputs(run, 0, 0, load=False, reset_at=RESET_AT)
+    # stop at the end of the coarse search, found below as the first Q code under 127
     control = "\n".join([
         "save f_code q_code lim_en fail",
+        f"stop when time > {SEARCH_FROM:g} when v(q_code) < {Q_MOVED:g}",
         f"tran {channel.MAX_STEP} {STOP:g} 0 {channel.MAX_STEP}",
         "wrdata startup_tran.txt v(f_code) v(q_code) v(lim_en) v(fail)"])
     run.ngspice("startup_tran", channel.channel_deck(run, supply, stimulus, logic, control))
@@ -30,7 +34,7 @@ def body(run):
         raise benchlib.BenchError("the logic raised fail during the start-up run")
 
     # the coarse search has ended when the Q descent first moves q_code
-    after = np.nonzero((t > RESET_AT + 1e-6) & (q_code < 126.5))[0]
+    after = np.nonzero((t > SEARCH_FROM) & (q_code < Q_MOVED))[0]
     if after.size == 0:
         raise benchlib.BenchError(f"the coarse search had not ended by {STOP * 1e6:.0f} us")
     ended = t[after[0]]

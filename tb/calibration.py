@@ -1,0 +1,239 @@
+# Calibration bench
+import os
+import shutil
+import sys
+
+import numpy as np
+
+import benchlib
+import channel
+import measure
+import mixer
+
+sys.path.insert(0, str(benchlib.ROOT / "model"))
+import fit  # noqa: E402
+
+MODEL = benchlib.ROOT / "build" / "model" / "eggwake_channel.osdi"
+
+# block grid of .ac runs
+# The Q codes are dense where the threshold lies at the corners and on mismatch seeds.
+GRID_F = [0, 24, 48, 64, 96, 127]
+GRID_Q = [0, 16, 24, 32, 40, 48, 56, 64, 80, 100, 127]
+GRID_SWEEP = dict(f_low=5e6, f_high=60e6, points=121, scale="dec")
+
+# full-Q transient at the start code: strong clamp, then the receive clamp
+OSC_F_CODE = 64
+KICK_AT = 50e-9
+RELEASE_AT = 1.2e-6
+OSC_STOP = 2.2e-6
+STRONG_WINDOW = (0.8e-6, 1.2e-6)
+RECEIVE_WINDOW = (1.8e-6, 2.2e-6)
+
+# the model's calibration, reset released as in the startup bench
+# It ends at done or fail, about 600 us in; the stop leaves room for a Q descent that an
+# in-band carrier holds up.
+RESET_AT = 0.2e-6
+CAL_STOP = 2.5e-3
+CAL_STEP = "2n"
+
+# rejection points
+REJECT_LOW = 15e6
+REJECT_HIGH = 25e6
+
+# .noise sweep wide enough for the whole F range
+NOISE_SWEEP = (901, 5e6, 50e6)
+
+# in-band carrier on the mixer during calibration, in dB over the output noise (recorded run)
+CARRIER_DB = os.environ.get("CALIBRATION_CARRIER_DB")
+
+
+def grid_points(run):
+    codes = [(f, q) for f in GRID_F for q in GRID_Q]
+    rows = []
+    for (f_code, q_code), (freq, real, imaginary) in zip(
+            codes, benchlib.ac_responses(run, "grid", codes, **GRID_SWEEP)):
+        try:
+            f0, damping, gain = fit.resonator(freq, real + 1j * imaginary)
+        except fit.FitError as error:
+            raise benchlib.BenchError(f"grid point F {f_code} Q {q_code}: {error}") from None
+        rows.append((f_code, q_code, f0, damping, gain))
+    fit.write_grid(run.folder / "grid.csv", rows)
+    return fit.read_grid(run.folder / "grid.csv")
+
+
+def model_codes(parameters):
+    """F code nearest 20 MHz and the Q threshold, as the model has them."""
+    threshold = next((q for q in range(128) if fit.evaluate(parameters, 64, q)[1] < 0), None)
+    if threshold is None:
+        raise benchlib.BenchError("the fitted model does not oscillate at q_code 127")
+    q_code = max(0, threshold - benchlib.BACKOFF - 1)
+    f_code = min(range(128), key=lambda f: abs(fit.evaluate(parameters, f, q_code)[0] - benchlib.TARGET_HZ))
+    return f_code, q_code, threshold
+
+
+def full_q_transient(run, noise):
+    """Amplitude and counted frequency of the full-Q oscillation with each clamp strength."""
+    stimulus = mixer.step_sources(KICK_AT, 1e-3, noise)
+    control = "\n".join([
+        "save outp outn",
+        f"tran 1n {OSC_STOP:g} 0 1n",
+        "let out = v(outp) - v(outn)",
+        "wrdata osc_tran.txt out"])
+    run.ngspice("osc_tran", benchlib.slice_deck(
+        run, OSC_F_CODE, 127, stimulus, control, clamp=benchlib.clamp_step_source(run.vdd, RELEASE_AT)))
+    data = np.loadtxt(run.folder / "osc_tran.txt")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise benchlib.BenchError("osc_tran.txt is not a transient record")
+    t, out = data[:, 0], data[:, 1]
+    found = []
+    for start, stop in (STRONG_WINDOW, RECEIVE_WINDOW):
+        edges = measure.edge_times(t, out, 0.0)
+        edges = edges[(edges >= start) & (edges < stop)]
+        if edges.size < 8:
+            raise benchlib.BenchError(f"only {edges.size} zero crossings from {start * 1e6:.2f} "
+                                      f"to {stop * 1e6:.2f} us at full Q")
+        frequency = (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+        found.append((measure.amplitude(t, out, start, stop), frequency))
+    return found
+
+
+def model_deck(run, card, body, control):
+    # the model and the logic are copied beside the deck, because ngspice folds paths to lower case
+    if not MODEL.exists():
+        raise benchlib.BenchError(f"{MODEL} is missing; run make model first")
+    shutil.copy(MODEL, run.folder / "eggwake_channel.osdi")
+    return "\n".join([
+        "* eggwake channel model", card,
+        f".option seed={run.seed}",
+        f"Vddd vddd 0 {run.vddd:g}",
+        f"Vvth vth_src 0 {channel.VTH:g}",
+        "Rvth vth_src vth_pin 10k",
+        "Rsp srcp inp 1k",
+        "Rsn srcn inn 1k",
+        "Nch inp inn vth_pin " + " ".join(channel.bus("f")) + " " + " ".join(channel.bus("q"))
+        + " lim_en clamp_en lim_clk osc_det outp outn vddd 0 channel",
+        body,
+        ".control", "pre_osdi eggwake_channel.osdi", "set num_threads=1", control, ".endc", ".end", ""])
+
+
+def carrier_sources(noise, level_db, frequency):
+    """A steady in-band carrier in series with the mixer's noise."""
+    amplitude = np.sqrt(2) * noise["output_rms"] * 10 ** (level_db / 20) / noise["gain"]
+    benchlib.progress(f"carrier: {amplitude * 1e6:.1f} uV peak differential at "
+                      f"{frequency / 1e6:.3f} MHz, {level_db:g} dB over the output noise")
+    return "\n".join([
+        f"Vsp noisep 0 sin(0 {amplitude / 2:g} {frequency:g})",
+        f"Vsn noisen 0 sin(0 {-amplitude / 2:g} {frequency:g})"])
+
+
+def model_calibration(run, card, noise):
+    """The whole calibration on the model, the logic under d_cosim."""
+    if CARRIER_DB is None:
+        quiet = "Vsp noisep 0 0\nVsn noisen 0 0"
+    else:
+        quiet = carrier_sources(noise, float(CARRIER_DB), benchlib.TARGET_HZ)
+    channel.copy_logic(run)
+    logic = channel.logic_inputs(run, 0, 0, load=False, reset_at=RESET_AT)
+    body = "\n".join([mixer.held_noise_sources(noise), quiet, logic, channel.logic_block(run)])
+    half = run.vddd / 2
+    control = "\n".join([
+        "save f_code q_code done fail",
+        f"stop when v(done) > {half:g}",
+        f"stop when v(fail) > {half:g}",
+        f"tran {CAL_STEP} {CAL_STOP:g} 0 {CAL_STEP}",
+        "wrdata model_cal.txt v(f_code) v(q_code) v(done) v(fail)"])
+    run.ngspice("model_cal", model_deck(run, card, body, control))
+    data = np.loadtxt(run.folder / "model_cal.txt")
+    if data.ndim != 2 or data.shape[1] < 8:
+        raise benchlib.BenchError("model_cal.txt is not a transient record")
+    t, f_code, q_code, done, fail = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    if done[-1] < half and fail[-1] < half:
+        raise benchlib.BenchError(f"the model's calibration neither finished nor failed by "
+                                  f"{CAL_STOP * 1e6:.0f} us")
+    return dict(f_code=int(round(f_code[-1])), q_code=int(round(q_code[-1])), end=t[-1],
+                fail=int(fail[-1] > half))
+
+
+def model_ac(run, card, f_code, q_code):
+    """The model's own .ac at fixed codes, the logic's lines driven as its cells drive them."""
+    lines = ["Vsp srcp 0 dc 0 ac 0.5", "Vsn srcn 0 dc 0 ac -0.5"]
+    for name, code in (("f", f_code), ("q", q_code)):
+        for k, bit in enumerate(benchlib.bits(code)):
+            lines.append(f"V{name}{k}s {name}{k}s 0 {run.vddd * bit:g}")
+            lines.append(f"R{name}{k} {name}{k}s {name}{k} 2k")
+    lines += ["Vlim lim_en 0 0", "Vclamp clamp_en 0 0", "Clim lim_clk 0 5f", "Cosc osc_det 0 5f"]
+    control = "\n".join(["ac lin 4001 5meg 60meg", "let h = v(outp) - v(outn)",
+                         "wrdata model_ac.txt h"])
+    run.ngspice("model_ac", model_deck(run, card, "\n".join(lines), control))
+    data = np.loadtxt(run.folder / "model_ac.txt")
+    if data.ndim != 2 or data.shape[1] < 3:
+        raise benchlib.BenchError("model_ac.txt is not an ac record")
+    return measure.ac_peak(data[:, 0], np.hypot(data[:, 1], data[:, 2]))
+
+
+def body(run):
+    rows = grid_points(run)
+    try:
+        parameters, misses = fit.fit_grid(rows)
+    except fit.FitError as error:
+        raise benchlib.BenchError(f"model fit: {error}") from None
+    benchlib.progress(f"fit: f0 within {100 * misses['f0_miss']:.2f}%, damping within "
+                      f"{misses['damping_miss']:.4f} ({misses['near_miss']:.4f} near the threshold) "
+                      f"over {len(rows)} grid points")
+
+    # mixer noise sized from .noise near the codes that the model expects
+    f_guess, q_guess, threshold_guess = model_codes(parameters)
+    f0_guess, damping_guess, _ = fit.evaluate(parameters, f_guess, q_guess)
+    noise = mixer.input_noise(run, f_guess, q_guess, f0_guess, 1 / damping_guess, sweep=NOISE_SWEEP)
+
+    # large signal from the full-Q transient
+    (strong_amplitude, strong_f), (receive_amplitude, receive_f) = full_q_transient(run, noise)
+    table = {(row[0], row[1]): row for row in rows}
+    f0_full, damping_full = table[OSC_F_CODE, 127][2:4]
+    shifts = [strong_f / f0_full - 1, receive_f / f0_full - 1]
+    parameters["kappa"] = fit.shift_fit([strong_amplitude, receive_amplitude], shifts)
+    parameters["passive"] = fit.PASSIVE
+    parameters["vlim_cal"] = fit.limit_fit(strong_amplitude, damping_full, fit.PASSIVE)
+    parameters["vlim_rx"] = fit.limit_fit(receive_amplitude, damping_full, fit.PASSIVE)
+    benchlib.progress(f"full Q at F {OSC_F_CODE}: {strong_amplitude * 1e3:.0f} mV at "
+                      f"{strong_f / 1e6:.3f} MHz (strong clamp), {receive_amplitude * 1e3:.0f} mV at "
+                      f"{receive_f / 1e6:.3f} MHz (receive clamp), .ac {f0_full / 1e6:.3f} MHz")
+    card = fit.model_card("channel", parameters)
+    (run.folder / "model_card.sp").write_text(card + "\n")
+
+    # the whole calibration on the model
+    found = model_calibration(run, card, noise)
+    benchlib.progress(f"model calibration {'failed' if found['fail'] else 'done'} at "
+                      f"{found['end'] * 1e6:.1f} us: f_code {found['f_code']}, q_code {found['q_code']} "
+                      f"(model expects F {f_guess}, threshold {threshold_guess})")
+    f_code, q_code = found["f_code"], found["q_code"]
+    model_f0, model_q, _ = model_ac(run, card, f_code, q_code)
+
+    # the extracted core at the final codes
+    freq, real, imaginary = benchlib.ac_responses(run, "final", [(f_code, q_code)])[0]
+    magnitude = np.hypot(real, imaginary)
+    peak_f0, peak_q, peak_gain = measure.ac_peak(freq, magnitude)
+    rejection = min(20 * np.log10(peak_gain / np.interp(point, freq, magnitude))
+                    for point in (REJECT_LOW, REJECT_HIGH))
+    benchlib.progress(f"model {model_f0 / 1e6:.3f} MHz Q {model_q:.1f}, extracted .ac "
+                      f"{peak_f0 / 1e6:.3f} MHz Q {peak_q:.1f}")
+
+    benchlib.figure("f_code", f_code)
+    benchlib.figure("q_code", q_code)
+    benchlib.figure("fail", found["fail"])
+    benchlib.figure("end_us", found["end"] * 1e6)
+    benchlib.figure("untrimmed_f0_mhz", table[64, 0][2] / 1e6)
+    benchlib.figure("full_q_mv", strong_amplitude * 1e3)
+    benchlib.figure("full_q_receive_mv", receive_amplitude * 1e3)
+    benchlib.figure("full_q_shift_pct", 100 * shifts[0])
+    benchlib.figure("model_f0_mhz", model_f0 / 1e6)
+    benchlib.figure("model_q", model_q)
+    benchlib.figure("peak_mhz", peak_f0 / 1e6)
+    benchlib.figure("model_f0_error_pct", 100 * abs(model_f0 - benchlib.TARGET_HZ) / benchlib.TARGET_HZ)
+    benchlib.figure("agreement_pct", 100 * abs(model_f0 - peak_f0) / peak_f0)
+    benchlib.figure("peak_error_pct", 100 * abs(peak_f0 - benchlib.TARGET_HZ) / benchlib.TARGET_HZ)
+    benchlib.figure("q", peak_q)
+    benchlib.figure("rejection_db", rejection)
+
+
+benchlib.main(body)
