@@ -33,7 +33,7 @@ def netlist():
         "Xcore inp inn outp outn vgn_f vgp_f vgn_q vgp_q vclamp ib_clamp clamp_on vddf vss bpf_core",
         "Xgain outp outn gp gn ib_gain vdd vss gain_stage",
         "Xdet gp gn env env_ref ib_det vdd vss envelope_detector",
-        "Xslice env env_ref vth slice_out ib_slc vdd vss slicer",
+        "Xslice env env_ref vth lim_on lim_off slice_out ib_slc vdd vss slicer",
         "Xdownslice slice_out osc_det vddd vdd vss level_down",
         "", "* frequency counter clock",
         "Xupen lim_en lim_en_n lim_on lim_off vdd vss level_up",

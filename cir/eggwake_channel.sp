@@ -31,7 +31,7 @@ Xdacq qd0 qd1 qd2 qd3 qd4 qd5 qd6 qdb0 qdb1 qdb2 qdb3 qdb4 qdb5 qdb6 vgn_q vgp_q
 Xcore inp inn outp outn vgn_f vgp_f vgn_q vgp_q vclamp ib_clamp clamp_on vddf vss bpf_core
 Xgain outp outn gp gn ib_gain vdd vss gain_stage
 Xdet gp gn env env_ref ib_det vdd vss envelope_detector
-Xslice env env_ref vth slice_out ib_slc vdd vss slicer
+Xslice env env_ref vth lim_on lim_off slice_out ib_slc vdd vss slicer
 Xdownslice slice_out osc_det vddd vdd vss level_down
 
 * frequency counter clock

@@ -500,7 +500,7 @@ PINS = """\
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | logic supply and the low side of the level shifters |
 | inp, inn | input | analog | IF from the mixer, AC-coupled on chip |
-| vth | input | analog | slicer threshold above the no-signal envelope |
+| vth | input | analog | slicer threshold above the no-signal envelope, in receive |
 | clk_ref | input | vddd | 8 MHz reference |
 | rst_n | input | vddd | asynchronous reset, active low, released synchronously |
 | start | input | vddd | calibration request, on a rising edge |
@@ -517,17 +517,25 @@ MODES = """\
 
 Calibration runs after reset and on every rising edge of start. A start during calibration
 restarts it. The logic sets q_code to 127, where the filter core oscillates, and turns the
-limiter on. It then searches f_code coarsely by counting the limiter's edges against clk_ref,
-lowers q_code until the slicer no longer reports oscillation (the Q threshold), counts the last
-two bits of f_code just above that threshold, and finally sets q_code to the threshold less the
-value on backoff. The limiter is turned off and done is asserted once the DACs have settled.
-With backoff at 10, as in every testbench, Q settles near 20.
-Calibration takes at most about 780 us, and about 430 us when the threshold lies near the middle
-of the Q range.
+limiter on. While the limiter is on, the slicer compares the envelope with an internal level of
+vdd / 41 (about 80 mV) in place of vth, well above the mixer's noise envelope near the Q
+threshold. The logic searches f_code coarsely by counting the limiter's edges against clk_ref,
+then lowers q_code one code every 32 reference cycles until the oscillation stops. A running
+oscillation holds several codes below the small-signal Q threshold, so the logic then stops the
+core at q_code 0 for 16 cycles and raises q_code again from the code where the descent stopped,
+one code every 128 cycles, until the oscillation starts from rest and the slicer reports it
+over all of the last 64 cycles of a step. The code below that one is the Q threshold. The logic
+counts the last bits of f_code at the threshold + 3, stops the core again for 16 cycles, sets
+q_code to the threshold less the value on backoff and turns the limiter off. done is asserted
+32 reference cycles later. With backoff at 10, as in every testbench, Q settles near 20. On the
+logic's own bench, with its behavioural channel (`make logic-bench`), calibration takes about
+470 us with the threshold at code 64 and about 610 us with it at code 28, and up to about 1 ms
+when the oscillation holds 20 codes below the threshold.
 
 fail is asserted instead of done when the core does not oscillate at full Q, when the frequency
-search ends at code 0 or 127, when the threshold lies below backoff, or when a code would step
-past 127. Read f_code and q_code after done and store them if you want to use load later.
+search ends at code 0 or 127, when the threshold lies below backoff, when a code would step
+past 127, or when the core still oscillates at the end of the stop before the back-off. Read
+f_code and q_code after done and store them if you want to use load later.
 
 ### Load
 
@@ -546,16 +554,15 @@ stays below the trip at every corner, and a burst 15 dB above the output noise s
 
 CONDITION = """\
 Your SoC must keep the mixer quiet (LO off) while calibration runs. The slicer doubles as the
-oscillation detector, so a live input holds it high below the Q threshold, and an in-band signal
+oscillation detector, so a strong in-band signal holds it high below the Q threshold, and it
 pulls the frequency of the full-Q oscillation that the logic counts. Both would leave the
 channel with wrong codes. The mixer's own noise is enough to start the oscillation.
 
-A steady 20 MHz carrier 15 dB above the output noise (the weak OOK level) shows the effect
-on the model (`make calibration-carrier`, run of 2026-12-25 at tt, slow and fast, model
-fitted to the extracted core, not the sign-off run). The logic raised fail at every corner.
-The coarse search ended 2 to 5 F codes high (64, 60 and 44 where 59, 55 and 42 are nearest
-20 MHz), and the Q descent ran 17 to 32 codes past the threshold, so the oscillation did not
-regrow for the fine count.
+A steady 20 MHz carrier 15 dB above the output noise (the weak OOK level) shows the margin on
+the model (`make calibration-carrier`, run of 2026-12-25 at tt, slow and fast, model fitted to
+the extracted core, not the sign-off run). The calibration ended with done on the same codes
+as without the carrier at every corner, because the carrier's envelope stays far below the
+slicer's calibration level of about 80 mV.
 """
 
 

@@ -635,3 +635,266 @@ and with F6, F7 and F8 done alongside.
        to 7 codes.
      - Rejected.
      - none
+
+The repair was then built as recommended, with these results (calibration bench, `signoff sim`
+at tt, slow and fast and on 20 seeds at tt, 2026-12-25, unless a line names another run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - built
+     - result
+   * - F1, F5
+     - The fine descent steps on only while osc_det was high over all of the last 64 of each
+       step's 128 cycles (a run length of osc_det replaces the 16-cycle history).
+     - logic_bench's noise-trip case passes; the earlier logic ended three codes low in two of
+       its three runs. The model's descent stops where its .ac threshold lies at every corner
+       and seed (20 seeds at fast not run).
+   * - F2, F3, F4
+     - The slicer compares with vdd / 41 from an rppd divider while lim_en is high, switched
+       by NMOS passes on lim_on and lim_off, and ignores vth then.
+     - Trip with lim_en high 73.3, 80.5 and 87.5 mV at slow, tt and fast, 73.0 to 88.0 mV at
+       the crossings (detector and slicer deck), 67.9 to 90.5 mV on 20 seeds at tt. The
+       calibration at vth 10 and 300 mV was not run; vth does not reach the slicer while lim_en
+       is high. The coarse stop code is not printed.
+   * - F6
+     - Slicer inputs of 2u/2u, not 4u/4u, which released the strong burst 1025.7 ns after it
+       ended at the crossing ff, -40 C, wcs (design failures).
+     - The receive trip under mismatch was not run; the trip with lim_en high, which includes
+       the divider, spread with sigma 5.9 mV over 20 seeds.
+   * - F7
+     - `make hold-below` steps a running oscillation of the transistor slice from threshold + 3
+       to 1 to 4 codes below the .ac threshold.
+     - The oscillation holds at every step, at tt and slow (see the review below).
+   * - F8
+     - The model takes the transistor slicer's trip with lim_en high as its calibration level,
+       and fits the gain stage's swing and the squarer's slope to a detector run at 10 and
+       300 mV.
+     - Stage swing 1.17 to 2.09 V and squarer slope 41.7 to 53.5 mV over the three corners,
+       against the design values 0.3 V and 36 mV.
+   * - F9
+     - Nothing.
+     - Q 19.4 to 19.7 at the corners and 16.6 to 22.9 on the seeds.
+   * - F10
+     - Nothing.
+     - With the carrier 15 dB over the output noise the model's calibration ends on the same
+       codes as without it at tt, slow and fast (`make calibration-carrier`, 2026-12-25).
+   * - F11
+     - The back-off waits 32 cycles before done.
+     - The transistor run stepping q to the backed-off code and the logic_bench check of data
+       after done were not built.
+
+Review of the Q search from below
+---------------------------------
+
+`make hold-below` showed a running oscillation holding several codes below the .ac threshold
+(F7 above, and the design failures). Before any repair, one reviewer with no part in the design
+read a proposal: find the threshold from below, from a quenched core (P1), run the fine
+frequency count at threshold + 3 as before (P2), quench the core before the back-off (P3), and
+give logic_bench's behavioural channel a hold (P4).
+
+The proposal (P1 to P4) was read against the specification, the plan's calibration sequence and
+Q DAC row, the calibration logic, the behavioural channel and logic_bench, the review of the
+calibration detection (F1 to F13), the failure notes on the calibrated Q and on the slicer
+inputs, the hold-below bench and both of its records (one to four codes below the threshold, then
+6, 8 and 11), the Q-against-level record and the slicer. The deep record settles the open
+question. At slow the oscillation held at 6 and 8 codes below the threshold and decayed at 11, the
+backed-off code, after it had kept about 0.8 V for 1 us. At tt it decayed at 6, 8 and 11. The hold
+therefore reaches 4 or 5 codes at tt and 8 to 10 at slow. The cases were worked by hand from these
+records. The .ac Q at one to four codes below the threshold gives 0.0051 of damping a code at tt
+and slow, so the threshold code has a damping of about -0.0034 at tt and -0.0021 at slow. The
+noise is the one the benches inject (1.46 and 1.22 mV rms in all at Q 19.8 and 19.6, with its
+power growing as Q), and the calibration level is taken as 11 mV of amplitude at the filter
+output. P1 to P3 and the hold of P4 were written as a prototype on a copy of the project, and
+logic_bench was run in Icarus with the present logic and with the prototype. Nothing was
+simulated in ngspice. The review recommends P1 to P4 with the changes in G2, G3, G5, G8 and G9.
+P3 must be built in any case, because at slow the backed-off code lies only 1 to 3 codes past
+the hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 40 28 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - G1
+     - serious
+     - The present logic fails under the measured hold. The records keep the oscillation at
+       every code from one to four below the threshold at tt and slow, and at six and eight at
+       slow (390 to 910 mV, decay under 0.01 per us against 0.11 to 2.35 per us from .ac). At
+       slow the coarse descent stops below the hold, the rise by 6 lands 3 to 6 codes below the
+       threshold and the recovery wait times out, so the logic raises fail. At tt the rise lands
+       within a code of the threshold, and the logic either times out or, once the oscillation
+       regrows and holds, ends 4 or more codes low. With the hold of P4 in the behavioural
+       channel (gated at an amplitude of 0.06) the present logic ends 3 codes low at a hold of 2
+       and raises fail at holds of 4, 12 and 20, at thresholds 28, 64 and 100.
+     - P1 to P3. The prototype ends every one of these twelve cases on threshold - backoff.
+     - logic_bench hold cases (holds of 2, 4, 12 and 20 at the three thresholds)
+   * - G2
+     - serious
+     - Without P3 the back-off runs straight from threshold + 3. In the deep run at slow, code
+       24 (threshold - 11) kept 760 to 800 mV for about 1 us and fell under 4 mV, the receive
+       release at the filter, only about 2.8 us after the step, 1.2 us before done. When the
+       search records the threshold one code high (G4, about 12% of runs at slow) the back-off
+       lands at threshold - 10, which may hold, and data then stays high after done. P3's quench
+       is shown only by hand. Code 0 has a damping of roughly 0.005 times the threshold code if
+       the step holds down there (Q 4 to 6 at the corners and about 10 at the lowest mismatch
+       threshold, 19, against the Q 8 that P1 assumes). If the large-signal gain that holds 10
+       codes also acts at code 0, the net damping there is (threshold - 10) x 0.005, a time
+       constant of 0.13 us at slow and 0.35 us at threshold 19. The 16 cycles, less about 0.3 us
+       of Q DAC settling, then take 0.9 V far under 1 mV at the corners and to a few mV at that
+       seed. The F code does not move in either quench, and the receive clamp, which conducts
+       above 0.2 V of node 2 swing, helps the ring-down.
+     - P3 with 16 cycles. Raise fail if osc_det is high in the last 8 cycles of the quench
+       before the back-off, so that a failed quench cannot end in done with data held high. Add
+       clamp_en to the quench only if the run shows that code 0 alone is not enough.
+     - hold-below run of the P3 sequence (threshold + 3, q_code 0 for 2 us, then threshold - 11)
+       at slow and at the lowest-threshold mismatch seed, reading the amplitude at the end of
+       the quench and 4 us later, and a logic_bench case whose channel ignores the quench
+   * - G3
+     - serious
+     - The hold-below bench counts a code as held only if its late amplitude is not below its
+       early one, so a held code that loses a few mV reads as not held. Both records give
+       codes_held 0, although ten of the fourteen codes held. Its decay figure is also floored
+       by the noise in the late window (2 to 5 mV), so a decaying code reads 1.0 to 1.3 per us
+       against 1.7 to 3.2 per us from .ac.
+     - Count a code as held when its late amplitude is at least half its early one, and take the
+       decay only where the amplitude is above ten times the noise. Test the rule on a held and
+       a decaying record of known rate.
+     - a test of the hold rule, then make hold-below again
+   * - G4
+     - minor
+     - The threshold code can miss its step (F9). P1 always reaches it from threshold - 1, where
+       the stationary noise has 11.3 mV rms of amplitude at tt (Q 594) and 7.1 mV at slow (Q
+       335). The threshold code grows at 0.21 per us at tt and 0.13 per us at slow and reaches
+       11 mV in a median 0.5 and 2.6 us. It misses the first 64 cycles in about 2% of runs at tt
+       and 12% at slow, and in 30 to 45% where its damping lies within 0.0005 of zero. Threshold
+       + 1 and + 2 grow at 0.45 to 0.85 per us and reach the level even from a quenched core in
+       a median 1.5 to 2.5 us, with a miss under 0.5%. A miss passes the next code, because
+       osc_run is not cleared between steps, and records the threshold one code high (Q about
+       21.8 for 20). On the model the same happens where the tanh limit leaves the threshold
+       code under 11 mV.
+     - None. The lag stays within the plan's one code, and P3 covers its effect at slow (G2). A
+       longer step would halve the miss at slow and double the search time.
+     - slice run stepping from q_code 0 through threshold - 2 to threshold + 1, 16 us a code,
+       with the mixer noise, at tt and slow, reading when each code reaches 11 mV (make target)
+   * - G5
+     - minor
+     - Noise can pass threshold - 1. There the envelope sits near the level and changes slowly
+       (9.5 us at tt, 5.3 us at slow). Treating the envelope as a complex Gaussian process gives
+       a pass of all 64 cycles in about 6% of steps at tt (9% at the lowest slicer trip of the
+       model seeds, 68 mV), 0.1% at slow and none at threshold - 2 or wherever threshold - 1 has
+       a Q under 200. The search then ends one code low, about 1.5 lower in Q (16.6 becomes
+       about 15.5 on the worst model seed). Noise does not start the hold, because the expansion
+       that the Q-against-level sweep shows is absent at the weak level (Q 19.72) and, fitted as
+       a square law, balances threshold - 1 only near 0.1 V. The present noise-trip case needs
+       eight 1 us slots high in a row, so it passes P1 without testing this.
+     - Add a case with 8 us slots at threshold - 1, and centre the bench's expected code on
+       threshold - backoff - 1 (the plan's stop lag) with one code either side. On the prototype
+       3 of 10 seeds of such a case end two below threshold - backoff (2 of 10 with the present
+       logic). Every other case ends on threshold - backoff, one above the present logic,
+       because the channel's noise floor is 1/50 of its detect level.
+     - logic_bench
+   * - G6
+     - minor
+     - The hold lengthens the calibration. Past the hold the oscillation collapses within one 4
+       us step (the first decaying codes of the deep run fell under 11 mV 2.5 us after the step
+       at slow and 3.4 us at tt), so the coarse descent ends 1 to 2 codes past the hold. The
+       upward search then takes h + 2 to h + 3 steps of 16 us, about 160 to 210 us at slow and
+       100 to 130 us at tt. On the prototype, threshold 28 takes 612 us with no hold (680 us
+       with the present logic) and 692, 852 and 1012 us with holds of 4, 12 and 20. Each step
+       restarts the 11-bit timer, so nothing widens. The longest case (threshold 100,
+       oscillation lost only at code 0) takes about 2.3 ms, inside the bench's 20000-cycle
+       limit.
+     - Give the new time in the plan's sequence table and the datasheet, which now states at
+       most about 780 us. No logic change.
+     - logic_bench prints the cycles of each hold case
+   * - G7
+     - minor
+     - P2 does not start from rest. At the pass the oscillation already runs above the level, so
+       S_F_RECOVER ends at once, and two codes up it grows to its limit in about 2 to 3 us, by
+       about 1 us into the first 128-cycle count. The amplitude's pull on frequency (0.3% of the
+       budget) over that part of the window moves the count by under a quarter of a count of
+       640.
+     - None. Keep the 512-cycle time-out for a pass that noise gave (G5).
+     - calibration bench on the model (cal_f0_model)
+   * - G8
+     - minor
+     - P3 quenches before the back-off, so done rises 6 us after threshold + 3 ends, with the
+       core at rest, and F11's data pulse goes. F11's check that data stays low after done was
+       never added, because check_outputs only compares data with osc_det. A check of 200 cycles
+       after done passes every prototype case with P3. Without P3 it fails every hold of 12 and
+       20 (data high throughout), which is the case that P4 must show. backoff_0 also fails it,
+       because the prototype records the threshold code itself on this bench (G5). A back-off
+       under 2 leaves a Q of several hundred, where noise alone trips the receive slicer.
+     - Add the check to every pass case with a back-off of 2 or more.
+     - logic_bench
+   * - G9
+     - minor
+     - The sequence changes fit the present logic with one hazard. The quench, upward-step and
+       pre-back-off quench states replace S_Q_RECOVER and S_Q_FINE, so twelve states fit the
+       4-bit encoding, and the default branch still returns to idle. q_threshold can hold the
+       stop code during the quench. Recording the pass code minus 1 wraps to 127 for a pass at
+       code 0 (a descent that lost the oscillation only at code 0, then a noise pass), and the
+       back-off would then land near full Q. q_raised, Q_RISE and the fine descent's code 0
+       branch go, threshold + 3 becomes pass + 2 with the same overflow to fail at 127, and
+       start and load stay outside the sequence. On the prototype the restart, load and failure
+       cases end as before, threshold_at_126 with fail at q_code 127.
+     - Raise fail for a pass at code 0.
+     - logic_bench, logic_reset and flow
+   * - G10
+     - minor
+     - A faster upward pass (32-cycle steps up to the first start, then 128-cycle steps) would
+       win back most of G6's time.
+     - Rejected. No row limits the calibration time, and at slow the threshold code needs a
+       median 2.6 us, so short steps would pass one or two codes high.
+     - none
+   * - G11
+     - minor
+     - The model cannot show the hold, and the calibration rows are judged on the model (F7
+       proposed an expansion term).
+     - Rejected for now. With P1 the codes do not depend on the hold, so the model's rows do not
+       move with it. The quench and the time depend on it and are covered by G2 and G6 on
+       transistors.
+     - none
+
+P1 to P4 were then built with G2, G3, G8 and G9 (`make logic-bench`, 2026-12-25, unless a line
+names another run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - id
+     - built
+     - result
+   * - G1
+     - The threshold is found from below after a 16-cycle stop at q_code 0, and the core is
+       stopped again before the back-off. logic_bench has the twelve hold cases.
+     - The earlier logic ends three codes low or raises fail in all twelve, the new logic ends
+       on threshold - backoff in all twelve. On the model the calibration rows hold (results
+       table).
+   * - G2
+     - fail when osc_det was high in the last 8 cycles of the stop before the back-off.
+     - The transistor run of the stop and the logic_bench case of a channel that ignores it are
+       not built.
+   * - G3
+     - A code counts as held where its late amplitude is at least half its early one, and a
+       decay is given only ten times above the noise, with tests of a held, a decaying and a
+       noise-floored record.
+     - `make hold-below` has not been run again with the repaired rule.
+   * - G4, G5, G6
+     - Nothing in the logic. The datasheet gives the new calibration time.
+     - The transistor make target of G4 and the slow-noise case of G5 are not built.
+   * - G8
+     - logic_bench checks that data stays low for 200 cycles after done in every pass case
+       with a back-off of 2 or more.
+     - Passes in every case.
+   * - G9
+     - fail for a start at code 0.
+     - logic_reset has no unknown output; the flow closes (results table).

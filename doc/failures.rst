@@ -418,11 +418,24 @@ oscillation did not regrow at threshold + 3, and the logic raised fail with F co
 read a weak, noise-driven response and picked F code 39 where 42 was nearest, so the model's
 calibrated f0 missed by 2.10% (Q 13.8).
 
-The row stays open in `signoff/pending`. No repair has been tried yet. What could close it:
-a detection level for calibration well above the noise envelope near the threshold (for
-example a slicer offset that lim_en adds, since a just-growing oscillation saturates the gain
-stage), or a descent that counts the high cycles of osc_det in a window instead of asking for
-16 quiet cycles. Either changes the architecture and needs its review first.
+The repair, reviewed first (the design review's calibration detection table), changes the
+detection while lim_en is high. The slicer compares the envelope with vdd / 41 from an rppd
+divider (73, 80 and 88 mV at 3.0, 3.3 and 3.6 V), switched in place of vth by NMOS passes on
+the channel's lim_on and lim_off, well above the noise envelope near the threshold and well
+below a running oscillation's (about 0.5 V). The fine descent steps on only while osc_det has
+been high over all of the last 64 of each step's 128 reference cycles, so a slicer that the
+noise trips now and then reads as no oscillation; the logic keeps a run length of osc_det in
+place of its 16-cycle history. The back-off waits 32 cycles before done. The model takes the
+transistor slicer's trip with lim_en high and a gain stage and squarer fitted to a detector
+run at the same corner and sample. logic_bench has a case in which the noise trips the slicer
+on half of its 1 us slots in the two codes below the threshold: the earlier logic ended
+three Q codes low in two of its three runs, the new logic where it should in all three.
+
+With that logic every calibration row was met on the model: f0 within 0.59, 0.72 and 0.14%
+at tt, slow and fast, Q 19.7, 19.4 and 19.5 at the final codes on the extracted core, and on 20 seeds at tt
+f0 within 0.07 to 0.57% and Q 16.6 to 22.9 (calibration, `signoff sim` at tt with 20 seeds and
+at slow and fast, 2026-12-25). The slicer's trip with lim_en high spread from 67.9 to 90.5 mV
+over the seeds (sigma 5.9 mV).
 
 Calibration bench stopped by a d_cosim time reversal
 ----------------------------------------------------
@@ -444,3 +457,67 @@ mixer noise could not be sized inside its 10 to 30 MHz sweep, so the bench faile
 printing a moved figure. The fault now draws it 70 um too long (f0 at F code 0 about 26 MHz
 at tt), the axis check's floor is 0.1 (an exchanged grid spans about 0.01), and the
 calibration bench sizes its noise over 5 to 50 MHz.
+
+Slicer inputs of 4u/4u released the strong burst late
+-----------------------------------------------------
+
+The review of the calibration detection asked for the slicer's four input devices at 4u/4u,
+which would bring the trip's mismatch from about 9 mV sigma to about 2.5 mV. With them the
+detector and slicer deck released data 1025.7 ns after the strong burst at the crossing ff,
+-40 C with wcs passives, against the row's 1000 ns (984 ns with 1u/1u), and every other delay
+rose by 10 to 40 ns (`signoff sim signoff/crossings.toml detector_slicer`, 2026-12-25). The
+larger devices load the first stage's nodes, which swing through 80 kohm. The inputs are now
+2u/2u, which halves the mismatch of 1u/1u and releases the strong burst at 995.8 ns at that
+crossing. The slicer's offset under mismatch has not been simulated.
+
+Model's count slowed by the integration step
+--------------------------------------------
+
+With its detection repaired, the calibration on the model chose an F code one above the one
+that the fitted model puts nearest 20 MHz at every corner (60, 56 and 43 against 59, 55 and 42),
+which left its f0 0.50 to 0.70% high. The model deck ran at 2 ns steps, and the trapezoidal
+rule slows an oscillation by about (w h)^2 / 12, 0.5% at 20 MHz: the model alone at F 60 and
+Q 42 counted 19.926 MHz at 2 ns steps, 20.003 MHz at 1 ns and 20.023 MHz at 0.5 ns (hand runs
+of the tt model card, 2026-12-25). The model's calibration now runs at 1 ns steps, and fast
+now ends on F code 42 (0.14%). tt and slow still end one code above (60 and 56, 0.59 and
+0.72%); their count is made at threshold + 3, where the oscillation runs, not at the
+backed-off code, and that difference has not been taken further.
+
+Running oscillation holds far below the Q threshold
+---------------------------------------------------
+
+The review of the calibration detection asked whether the rise of Q with level (see the Q
+against level sweep) lets a running oscillation hold below the .ac threshold on transistors.
+`make hold-below` starts the slice at full Q under the strong clamp, steps it to threshold + 3
+with the receive clamp and then to k codes below the .ac threshold, and reads the amplitude
+0.5 to 1.5 us and 5 to 6 us after the step. At slow (threshold 35, 931.7 mV at threshold + 3)
+the oscillation held at 875 to 910 mV at 1, 2, 3, 4, 6 and 8 codes below, where the .ac Q (335
+down to 27) predicts a decay of 0.19 to 2.35 per us, and it died only at the backed-off code, 11
+below (from 810 mV at 1.27 per us against 3.2 from .ac). At tt (threshold 39, 498.6 mV) it held
+at 1, 2 and 3 codes below and died at 6, 8 and 11 (`make hold-below`, and `make hold-below
+HOLD_BELOW=6,8,11 HOLD_OUT=hold_deep`, 2026-12-25, extracted core and schematic blocks).
+
+The core's effective Q at the receive clamp's amplitude lies far above its small-signal Q, so
+the logic's fine descent, which walks Q down from a running oscillation, would stop 4 to at
+least 9 codes below the threshold on transistors, and the backed-off Q would fall under
+15 at slow. The channel model limits only by tanh and cannot show it, and the calibration rows
+are judged on the model, so they were met all the same.
+
+After its review (the design review's Q search from below), the logic now finds the threshold
+from below. Once the coarse descent loses the oscillation, it stops the core at q_code 0 for 16
+cycles, returns to the code where the descent stopped, and raises q_code one code every 128
+cycles until the oscillation starts from rest and osc_det is high over all of the last 64
+cycles of a step; the code below is the threshold. Before the back-off it stops the core at
+q_code 0 for 16 cycles again and raises fail if osc_det was high in the last 8 of them.
+logic_bench's behavioural channel holds an oscillation above an amplitude of 0.06 for 2, 4, 12
+and 20 codes below its threshold: the earlier logic ended three codes low or raised fail in all
+twelve cases, the new logic ends on threshold - backoff in all of them, and data stays low for
+200 cycles after done in every case with a back-off of 2 or more. The hold-below bench counted
+a code as held only where the late amplitude was not below the early one, which read every
+held code of these records as decayed, so it now counts a code as held where the late
+amplitude is at least half the early one; the records above predate that and are quoted by
+their amplitudes. On the model the calibration rows hold with the new logic: f0 within 0.59,
+0.72 and 0.14% at tt, slow and fast with Q 19.7, 19.4 and 19.5, and on 20 seeds at tt f0 within
+0.07 to 0.68% and Q 18.1 to 23.6, about one code higher in Q than the descent gave on some
+seeds (calibration, `signoff sim` at tt with 20 seeds and at slow and fast, 2026-12-25). The
+stop before the back-off has not been run on transistors.

@@ -54,12 +54,13 @@ module eggwake_channel(inp, inn, vth, f0, f1, f2, f3, f4, f5, f6, q0, q1, q2, q3
   parameter real squarer_coupling = 0.94;
   parameter real tau_detector = 0.15e-6 from (0:inf);
   parameter real slicer_width = 2e-3 from (0:inf);
+  parameter real cal_level = 0.08 from (0:inf);
   parameter real limiter_width = 5e-3 from (0:inf);
   parameter real logic_width = 0.02 from (0:inf);
   parameter real r_out = 1e3 from (0:inf);
 
   real tnorm, level, x, y, f_code, q_code, lnf0, damping, gain, negative, vlim, omega;
-  real vin, v1, v2, stage, squared, enabled, clamped, clock_target, detect_target;
+  real vin, v1, v2, stage, squared, enabled, clamped, clock_target, detect_target, trip;
 
   analog begin
     tnorm = 1 / (2 * `M_PI * 20e6);
@@ -114,8 +115,10 @@ module eggwake_channel(inp, inn, vth, f0, f1, f2, f3, f4, f5, f6, q0, q1, q2, q3
     squared = squarer_coupling * squarer_nut * ln(cosh(stage / (2 * squarer_nut)));
     I(envelope, vss) <+ tau_detector * ddt(V(envelope, vss)) + V(envelope, vss) - squared;
 
-    // slicer against vth, and the limiter while lim_en is high
-    detect_target = level * (1 + tanh((V(envelope, vss) - V(vth, vss)) / slicer_width)) / 2;
+    // slicer against vth, or against its calibration level while lim_en is high, and the
+    // limiter while lim_en is high
+    trip = V(vth, vss) + (cal_level - V(vth, vss)) * enabled;
+    detect_target = level * (1 + tanh((V(envelope, vss) - trip) / slicer_width)) / 2;
     clock_target = level * enabled * (1 + tanh(stage / limiter_width)) / 2;
     I(osc_det, vss) <+ (V(osc_det, vss) - detect_target) / r_out;
     I(lim_clk, vss) <+ (V(lim_clk, vss) - clock_target) / r_out;

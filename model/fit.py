@@ -234,6 +234,57 @@ def shift_fit(amplitudes, shifts):
     return float(np.sum(squares * shifts) / np.sum(squares * squares))
 
 
+# gain stage and squarer of the model: stage = swing tanh(gain v / swing) and
+# envelope = coupling nut ln cosh(stage / (2 nut)), averaged over a cycle by the detector's filter
+STAGE_GAIN = 31.6
+SQUARER_COUPLING = 0.94
+
+
+def detector_envelope(amplitude, swing, nut, gain=STAGE_GAIN, coupling=SQUARER_COUPLING):
+    """The model's settled envelope for a sine of the given differential amplitude."""
+    phase = np.linspace(0, 2 * np.pi, 2001)[:-1]
+    stage = swing * np.tanh(gain * amplitude * np.sin(phase) / swing)
+    z = np.abs(stage) / (2 * nut)
+    # ln cosh z written so that it does not overflow
+    return float(np.mean(coupling * nut * (z + np.log1p(np.exp(-2 * z)) - np.log(2))))
+
+
+def _solve(function, target, low, high):
+    """The argument in [low, high] where a rising function meets the target, by bisection."""
+    if not function(low) <= target <= function(high):
+        raise FitError(f"the target {target:.4g} lies outside {function(low):.4g} to {function(high):.4g}")
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def detector_fit(weak, strong):
+    """Stage swing and squarer slope that give two measured (amplitude, envelope) pairs.
+
+    The weak pair fixes the slope nut, which sets the small-signal envelope, and the strong
+    pair, which saturates the stage, fixes the swing. Each is solved with the other held,
+    until both settle.
+    """
+    (weak_amplitude, weak_envelope), (strong_amplitude, strong_envelope) = weak, strong
+    if not (0 < weak_amplitude < strong_amplitude and 0 < weak_envelope < strong_envelope):
+        raise FitError("the detector fit needs a weak and a stronger pair, both positive")
+    swing, nut = 0.3, 0.036
+    for _ in range(30):
+        # a smaller nut raises the envelope
+        nut = 1 / _solve(lambda inverse: detector_envelope(weak_amplitude, swing, 1 / inverse),
+                         weak_envelope, 1 / 0.5, 1 / 1e-4)
+        swing = _solve(lambda value: detector_envelope(strong_amplitude, value, nut),
+                       strong_envelope, 1e-3, 10.0)
+    for (amplitude, envelope) in (weak, strong):
+        if abs(detector_envelope(amplitude, swing, nut) / envelope - 1) > 1e-3:
+            raise FitError("the detector fit did not settle on both envelopes")
+    return swing, nut
+
+
 def model_card(name, parameters):
     values = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
     return f".model {name} eggwake_channel {values}"

@@ -44,14 +44,16 @@ module eggwake_cal (
   localparam int FINE_BELOW      = 8;
   localparam int Q_COARSE_STEP   = 32;
   localparam int Q_COARSE_LOOK   = 8;
-  localparam int Q_RISE          = 6;
   localparam int RECOVER_TIMEOUT = 512;
   localparam int Q_FINE_STEP     = 128;
-  localparam int Q_FINE_LOOK     = 16;
+  localparam int Q_FINE_LOOK     = 64;
   localparam int Q_FINE_MARGIN   = 3;
-  localparam int BACKOFF_CYCLES  = 16;
+  localparam int BACKOFF_CYCLES  = 32;
+  localparam int QUENCH_CYCLES   = 16;
+  localparam int QUENCH_LOOK     = 8;
   localparam int COUNT_BITS      = 10;
   localparam int TIMER_BITS      = 11;
+  localparam int RUN_BITS        = 7;
 
   // Sequence states
   localparam logic [3:0] S_BOOT      = 4'd0;
@@ -61,10 +63,11 @@ module eggwake_cal (
   localparam logic [3:0] S_COUNT     = 4'd4;
   localparam logic [3:0] S_READ      = 4'd5;
   localparam logic [3:0] S_Q_COARSE  = 4'd6;
-  localparam logic [3:0] S_Q_RECOVER = 4'd7;
+  localparam logic [3:0] S_Q_QUENCH  = 4'd7;
   localparam logic [3:0] S_Q_FINE    = 4'd8;
   localparam logic [3:0] S_F_RECOVER = 4'd9;
-  localparam logic [3:0] S_BACKOFF   = 4'd10;
+  localparam logic [3:0] S_B_QUENCH  = 4'd10;
+  localparam logic [3:0] S_BACKOFF   = 4'd11;
 
   // Frequency search phases
   localparam logic [1:0] P_COARSE = 2'd0;
@@ -105,18 +108,29 @@ module eggwake_cal (
   assign start_rise = start_sync[1] & ~start_last;
   assign load_now   = load_sync[1];
 
-  // Keep the recent osc_det history
-  logic [15:0] osc_history;
+  // Count the cycles that osc_det has been high, and low, without a break
+  // The fine search takes an oscillation as started only once osc_det has been high over the
+  // last 64 cycles, so a noise envelope that trips the slicer now and then reads as none.
+  logic [RUN_BITS-1:0] osc_run, quiet_run;
 
   always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n) osc_history <= '0;
-    else          osc_history <= {osc_history[14:0], osc_now};
+    if (!reset_n) begin
+      osc_run   <= '0;
+      quiet_run <= '0;
+    end else if (osc_now) begin
+      quiet_run <= '0;
+      if (!(&osc_run)) osc_run <= osc_run + 1'b1;
+    end else begin
+      osc_run <= '0;
+      if (!(&quiet_run)) quiet_run <= quiet_run + 1'b1;
+    end
 
-  logic osc_steady, osc_coarse_high, osc_fine_low;
+  logic osc_steady, osc_coarse_high, osc_fine_high, osc_quenched;
 
-  assign osc_steady      = &osc_history[OSC_RUN-1:0];
-  assign osc_coarse_high = &osc_history[Q_COARSE_LOOK-1:0];
-  assign osc_fine_low    = ~|osc_history[Q_FINE_LOOK-1:0];
+  assign osc_steady      = osc_run >= RUN_BITS'(OSC_RUN);
+  assign osc_coarse_high = osc_run >= RUN_BITS'(Q_COARSE_LOOK);
+  assign osc_fine_high   = osc_run >= RUN_BITS'(Q_FINE_LOOK);
+  assign osc_quenched    = quiet_run >= RUN_BITS'(QUENCH_LOOK);
 
   // Count limiter edges
   // The reference domain holds count_clear high between windows, so a stalled
@@ -162,7 +176,7 @@ module eggwake_cal (
   // Code arithmetic with saturation
   logic [6:0] f_base, f_step, f_kept, f_next, f_fine_base, f_fine_first, f_result;
   logic [6:0] q_threshold;
-  logic [7:0] f_next_sum, f_fine_sum, q_raised, q_margin;
+  logic [7:0] f_next_sum, f_fine_sum, q_margin;
 
   assign f_kept       = count_keep ? f_code : f_base;
   assign f_next_sum   = {1'b0, f_kept} + {2'b00, f_step[6:1]};
@@ -171,8 +185,7 @@ module eggwake_cal (
   assign f_fine_sum   = {1'b0, f_fine_base} + 8'(FINE_BELOW);
   assign f_fine_first = f_fine_sum[7] ? 7'(CODE_MAX) : f_fine_sum[6:0];
   assign f_result     = high_closer ? f_code : f_base;
-  assign q_raised     = {1'b0, q_code} + 8'(Q_RISE);
-  assign q_margin     = {1'b0, q_code} + 8'(Q_FINE_MARGIN);
+  assign q_margin     = {1'b0, q_code} + 8'(Q_FINE_MARGIN - 1);
 
   // Run the calibration sequence
   logic [3:0]            state;
@@ -310,9 +323,8 @@ module eggwake_cal (
                       lim_en <= 1'b0;
                       fail   <= 1'b1;
                     end else begin
-                      state  <= S_BACKOFF;
-                      q_code <= q_threshold - {2'b00, backoff};
-                      lim_en <= 1'b0;
+                      state  <= S_B_QUENCH;
+                      q_code <= '0;
                     end
                   end
                 endcase
@@ -321,6 +333,8 @@ module eggwake_cal (
           end
 
           // Step Q down quickly while the oscillation lasts
+          // A running oscillation holds several codes below the small-signal threshold, so
+          // this descent only brings q_code below it.
           S_Q_COARSE:
             if (timer == TIMER_BITS'(Q_COARSE_STEP - 1)) begin
               timer <= '0;
@@ -332,48 +346,43 @@ module eggwake_cal (
                 end else begin
                   q_code <= q_code - 1'b1;
                 end
-              end else if (q_raised > 8'(CODE_MAX)) begin
-                state  <= S_IDLE;
-                q_code <= 7'(CODE_MAX);
-                lim_en <= 1'b0;
-                fail   <= 1'b1;
               end else begin
-                state  <= S_Q_RECOVER;
-                q_code <= q_raised[6:0];
+                state       <= S_Q_QUENCH;
+                q_threshold <= q_code;
+                q_code      <= '0;
               end
             end
 
-          S_Q_RECOVER:
-            if (osc_steady) begin
-              state <= S_Q_FINE;
-              timer <= '0;
-            end else if (timer == TIMER_BITS'(RECOVER_TIMEOUT - 1)) begin
-              state  <= S_IDLE;
-              lim_en <= 1'b0;
-              fail   <= 1'b1;
+          // Stop the core at the lowest Q, then return to the code where the descent stopped
+          S_Q_QUENCH:
+            if (timer == TIMER_BITS'(QUENCH_CYCLES - 1)) begin
+              state  <= S_Q_FINE;
+              timer  <= '0;
+              q_code <= q_threshold;
             end
 
-          // Step Q down slowly until the oscillation dies
+          // Step Q up slowly until the oscillation starts from rest
+          // The threshold is the code below the first one that starts.
           S_Q_FINE:
             if (timer == TIMER_BITS'(Q_FINE_STEP - 1)) begin
               timer <= '0;
-              if (osc_fine_low && q_code != 7'd0) begin
-                q_threshold <= q_code;
-                if (q_margin > 8'(CODE_MAX)) begin
+              if (osc_fine_high) begin
+                q_threshold <= q_code - 1'b1;
+                if (q_code == 7'd0 || q_margin > 8'(CODE_MAX)) begin
                   state  <= S_IDLE;
-                  q_code <= 7'(CODE_MAX);
+                  q_code <= (q_code == 7'd0) ? 7'd0 : 7'(CODE_MAX);
                   lim_en <= 1'b0;
                   fail   <= 1'b1;
                 end else begin
                   state  <= S_F_RECOVER;
                   q_code <= q_margin[6:0];
                 end
-              end else if (q_code == 7'd0) begin
+              end else if (q_code == 7'(CODE_MAX)) begin
                 state  <= S_IDLE;
                 lim_en <= 1'b0;
                 fail   <= 1'b1;
               end else begin
-                q_code <= q_code - 1'b1;
+                q_code <= q_code + 1'b1;
               end
             end
 
@@ -390,6 +399,20 @@ module eggwake_cal (
               state  <= S_IDLE;
               lim_en <= 1'b0;
               fail   <= 1'b1;
+            end
+
+          // Stop the core before the back-off, and fail if it still oscillates
+          S_B_QUENCH:
+            if (timer == TIMER_BITS'(QUENCH_CYCLES - 1)) begin
+              timer  <= '0;
+              lim_en <= 1'b0;
+              if (osc_quenched) begin
+                state  <= S_BACKOFF;
+                q_code <= q_threshold - {2'b00, backoff};
+              end else begin
+                state <= S_IDLE;
+                fail  <= 1'b1;
+              end
             end
 
           // Let the backed-off code settle before done

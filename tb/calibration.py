@@ -34,7 +34,10 @@ RECEIVE_WINDOW = (1.8e-6, 2.2e-6)
 # in-band carrier holds up.
 RESET_AT = 0.2e-6
 CAL_STOP = 2.5e-3
-CAL_STEP = "2n"
+# The trapezoidal rule slows an oscillation by about (w h)^2 / 12: at 2 ns steps the model's
+# count read 19.926 MHz where 0.5 ns steps read 20.023 MHz (0.5%, one F code), at 1 ns 20.003 MHz
+# (model at F 60, Q 42, tt, 2026-12-25).
+CAL_STEP = "1n"
 
 # rejection points
 REJECT_LOW = 15e6
@@ -59,6 +62,90 @@ def grid_points(run):
         rows.append((f_code, q_code, f0, damping, gain))
     fit.write_grid(run.folder / "grid.csv", rows)
     return fit.read_grid(run.folder / "grid.csv")
+
+
+# the slicer's trip swept with lim_en high, against a reference like the detector's
+CAL_SWEEP = (0.0, 0.2, 0.2e-3)
+ENV_REF = 0.85
+
+
+def calibration_level(run):
+    """The slicer's rising trip with lim_en high, on the transistors at this corner and sample."""
+    start, stop, step = CAL_SWEEP
+    deck = "\n".join([
+        "* slicer calibration level", run.preamble(),
+        f"Vdd vdd 0 {run.vdd:g}",
+        "Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen",
+        *(f"XM{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u"
+          for name in ("ib_dacf", "ib_dacq", "ib_gain", "ib_det", "ib_ref", "ib_amp", "ib_clamp")),
+        f"Venvref env_ref 0 {ENV_REF:g}",
+        "Venv env env_ref dc 0",
+        f"Vvth vth_src 0 {channel.VTH:g}",
+        "Rvth vth_src vth 10k",
+        "Xslice env env_ref vth vdd 0 out ib_slc vdd 0 slicer",
+        "Cout out 0 10f",
+        ".control", "set num_threads=1", f"dc Venv {start:g} {stop:g} {step:g}",
+        "let difference = v(env) - v(env_ref)",
+        "wrdata cal_level.txt difference v(out)", ".endc", ".end", ""])
+    run.ngspice("cal_level", deck)
+    data = np.loadtxt(run.folder / "cal_level.txt")
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise benchlib.BenchError("cal_level.txt is not a dc record")
+    difference, out = data[:, 1], data[:, 3]
+    high = np.nonzero(out > run.vdd / 2)[0]
+    if high.size == 0 or high[0] == 0:
+        raise benchlib.BenchError(f"the slicer with lim_en high did not trip between "
+                                  f"{start * 1e3:.0f} and {stop * 1e3:.0f} mV")
+    k = high[0]
+    return float(np.interp(run.vdd / 2, out[k - 1:k + 1], difference[k - 1:k + 1]))
+
+
+# the gain stage with its detector and limiter loads, driven through the core's output
+# impedance by a weak burst near the calibration level and then a strong one that saturates it
+DETECT_F = benchlib.TARGET_HZ
+DETECT_WEAK = 10e-3
+DETECT_STRONG = 0.3
+DETECT_SWITCH = 4e-6
+DETECT_STOP = 7.5e-6
+DETECT_WINDOW = 1e-6
+DETECT_COMMON = 1.15
+DETECT_SOURCE = "3.5k"
+
+
+def detector_chain(run):
+    """(amplitude, envelope) at the gain stage's input and the detector's output, weak and strong."""
+    deck = "\n".join([
+        "* gain stage and envelope detector", run.preamble(),
+        f"Vdd vdd 0 {run.vdd:g}",
+        "Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen",
+        *(f"XM{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u"
+          for name in ("ib_dacf", "ib_dacq", "ib_slc", "ib_ref", "ib_amp", "ib_clamp")),
+        f"Vweak weakgate 0 pwl(0 1 {DETECT_SWITCH:g} 1 {DETECT_SWITCH + 1e-9:g} 0)",
+        f"Bburst burst 0 v = ({DETECT_WEAK / 2:g} * v(weakgate) + {DETECT_STRONG / 2:g} * (1 - v(weakgate)))"
+        f" * sin(6.283185307 * {DETECT_F:g} * time)",
+        f"Vcommon common 0 {DETECT_COMMON:g}",
+        "Bsourcep sourcep 0 v = v(common) + v(burst)",
+        "Bsourcen sourcen 0 v = v(common) - v(burst)",
+        f"Rsourcep sourcep inp {DETECT_SOURCE}",
+        f"Rsourcen sourcen inn {DETECT_SOURCE}",
+        "Xgain inp inn gp gn ib_gain vdd 0 gain_stage",
+        "Xlim gp gn vdd lim_out vdd 0 limiter",
+        "Clim lim_out 0 10f",
+        "Xdet gp gn env env_ref ib_det vdd 0 envelope_detector",
+        ".control", "set num_threads=1", f"tran 0.5n {DETECT_STOP:g} 0 0.5n",
+        "let input = v(inp) - v(inn)", "let difference = v(env) - v(env_ref)",
+        "wrdata detector.txt input difference", ".endc", ".end", ""])
+    run.ngspice("detector", deck)
+    data = np.loadtxt(run.folder / "detector.txt")
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise benchlib.BenchError("detector.txt is not a transient record")
+    t, vin, envelope = data[:, 0], data[:, 1], data[:, 3]
+    pairs = []
+    for stop in (DETECT_SWITCH, DETECT_STOP):
+        window = (t >= stop - DETECT_WINDOW) & (t <= stop)
+        mean = np.trapezoid(envelope[window], t[window]) / (t[window][-1] - t[window][0])
+        pairs.append((measure.amplitude(t, vin, stop - DETECT_WINDOW, stop), float(mean)))
+    return pairs
 
 
 def model_codes(parameters):
@@ -195,6 +282,18 @@ def body(run):
     parameters["passive"] = fit.PASSIVE
     parameters["vlim_cal"] = fit.limit_fit(strong_amplitude, damping_full, fit.PASSIVE)
     parameters["vlim_rx"] = fit.limit_fit(receive_amplitude, damping_full, fit.PASSIVE)
+    parameters["cal_level"] = calibration_level(run)
+    benchlib.progress(f"slicer trip with lim_en high {parameters['cal_level'] * 1e3:.1f} mV")
+    weak, strong = detector_chain(run)
+    try:
+        swing, nut = fit.detector_fit(weak, strong)
+    except fit.FitError as error:
+        raise benchlib.BenchError(f"detector fit: {error}") from None
+    parameters.update(gain_stage=fit.STAGE_GAIN, squarer_coupling=fit.SQUARER_COUPLING,
+                      stage_swing=swing, squarer_nut=nut)
+    benchlib.progress(f"detector: {weak[1] * 1e3:.1f} mV from {weak[0] * 1e3:.2f} mV and "
+                      f"{strong[1] * 1e3:.0f} mV from {strong[0] * 1e3:.0f} mV at the gain stage's "
+                      f"input; stage swing {swing:.3f} V, squarer slope {nut * 1e3:.1f} mV")
     benchlib.progress(f"full Q at F {OSC_F_CODE}: {strong_amplitude * 1e3:.0f} mV at "
                       f"{strong_f / 1e6:.3f} MHz (strong clamp), {receive_amplitude * 1e3:.0f} mV at "
                       f"{receive_f / 1e6:.3f} MHz (receive clamp), .ac {f0_full / 1e6:.3f} MHz")
@@ -226,6 +325,9 @@ def body(run):
     benchlib.figure("full_q_mv", strong_amplitude * 1e3)
     benchlib.figure("full_q_receive_mv", receive_amplitude * 1e3)
     benchlib.figure("full_q_shift_pct", 100 * shifts[0])
+    benchlib.figure("cal_level_mv", parameters["cal_level"] * 1e3)
+    benchlib.figure("stage_swing_v", parameters["stage_swing"])
+    benchlib.figure("squarer_nut_mv", parameters["squarer_nut"] * 1e3)
     benchlib.figure("model_f0_mhz", model_f0 / 1e6)
     benchlib.figure("model_q", model_q)
     benchlib.figure("peak_mhz", peak_f0 / 1e6)

@@ -23,6 +23,11 @@ module channel_model (
   localparam real LIMITER_MIN   = 0.01;
   localparam real F_NOMINAL_MHZ = 20.0;
   localparam real F_STEP        = 0.007;
+  // Below the threshold the noise envelope can still trip the slicer: within CHATTER_CODES
+  // of it, osc_det is forced high on CHATTER_PCT percent of CHATTER_NS slots, drawn from a
+  // fixed seed.
+  localparam real CHATTER_NS    = 1000.0;
+  localparam int  CHATTER_PCT   = 50;
 
   // Case settings
   real f_centre_code;
@@ -31,6 +36,12 @@ module channel_model (
   real bias_ready_ns;
   bit  oscillation_enabled;
   bit  limiter_stalled;
+  real chatter_codes;
+  bit  chatter_high;
+  bit  detected;
+  integer chatter_seed;
+  real hold_codes;
+  real hold_amplitude;
 
   real amplitude;
   real restart_ns;
@@ -47,7 +58,24 @@ module channel_model (
     limiter_stalled     = stalled;
     amplitude           = NOISE_FLOOR;
     restart_ns          = $realtime;
+    chatter_codes       = 0.0;
+    chatter_high        = 1'b0;
+    hold_codes          = 0.0;
+    hold_amplitude      = 1.0e9;
+    detected            = 1'b0;
     osc_det             = 1'b0;
+  endtask
+
+  // Let the noise trip the slicer within some codes below the threshold
+  task automatic set_chatter(input real codes, input integer seed);
+    chatter_codes = codes;
+    chatter_seed  = seed;
+  endtask
+
+  // Keep an oscillation above some amplitude growing down to some codes below the threshold
+  task automatic set_hold(input real codes, input real above);
+    hold_codes     = codes;
+    hold_amplitude = above;
   endtask
 
   function automatic real frequency_mhz();
@@ -66,14 +94,25 @@ module channel_model (
       amplitude = NOISE_FLOOR;
     end else begin
       excess    = real'(q_code) - q_threshold + 0.5;
+      if (amplitude > hold_amplitude) excess = excess + hold_codes;
       amplitude = amplitude + STEP_NS / GROWTH_NS * amplitude
                               * (excess - LIMIT_CODES * amplitude * amplitude);
       if (amplitude < NOISE_FLOOR) amplitude = NOISE_FLOOR;
     end
 
     // Slice with hysteresis
-    if (amplitude > DETECT_ON)       osc_det = 1'b1;
-    else if (amplitude < DETECT_OFF) osc_det = 1'b0;
+    if (amplitude > DETECT_ON)       detected = 1'b1;
+    else if (amplitude < DETECT_OFF) detected = 1'b0;
+    osc_det = detected | chatter_high;
+  end
+
+  // Draw the noise's slicer trips
+  always #(CHATTER_NS) begin
+    excess = real'(q_code) - q_threshold + 0.5;
+    if (chatter_codes > 0.0 && excess < 0.0 && excess > -chatter_codes)
+      chatter_high = ($unsigned($random(chatter_seed)) % 100) < CHATTER_PCT;
+    else
+      chatter_high = 1'b0;
   end
 
   // Toggle the limiter at the oscillation frequency

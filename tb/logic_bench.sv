@@ -108,6 +108,19 @@ module logic_bench;
     check({name, " lim_en off"}, lim_en === 1'b0);
     check({name, " clamp on at full Q"}, clamp_cycles > 0);
     check_outputs(name);
+    if (backoff >= 5'd2) check_quiet(name);
+  endtask
+
+  // Check that data stays low after done with no input
+  task automatic check_quiet(input string name);
+    int high;
+    high = 0;
+    repeat (200) begin
+      @(posedge clk_ref);
+      if (data) high = high + 1;
+    end
+    if (high > 0) $display("    data high on %0d of 200 cycles after done", high);
+    check({name, " data low after done"}, high == 0);
   endtask
 
   // Check a calibration that must fail
@@ -139,6 +152,7 @@ module logic_bench;
 
   real f_centres[5] = '{10.0, 40.3, 64.0, 90.6, 117.0};
   int  thresholds[3] = '{28, 64, 100};
+  int  holds[4] = '{2, 4, 12, 20};
   real shift_centres[4] = '{62.0, 63.0, 64.0, 65.0};
 
   initial begin
@@ -174,6 +188,27 @@ module logic_bench;
     $display("late oscillation");
     run_pass("bias_ready_60us", 64.0, 64, 0.0, 60000.0, 5'd10);
     run_pass("bias_ready_100us", 90.6, 28, 0.0, 100000.0, 5'd10);
+
+    // Noise that trips the slicer now and then in the two codes below the threshold
+    $display("slicer trips on noise below the threshold");
+    foreach (thresholds[j]) begin
+      name = $sformatf("noise_trips_q%0d", thresholds[j]);
+      reset_case(f_centres[j + 1], real'(thresholds[j]), 0.0, 0.0, 1'b1, 1'b0, 5'd10);
+      channel.set_chatter(2.5, 11 + j);
+      wait_end(elapsed);
+      check_pass(name, f_centres[j + 1], thresholds[j], elapsed);
+    end
+
+    // A large oscillation that holds below the threshold
+    $display("oscillation held below the threshold");
+    foreach (thresholds[j])
+      foreach (holds[k]) begin
+        name = $sformatf("hold_%0d_q%0d", holds[k], thresholds[j]);
+        reset_case(f_centres[j + 1], real'(thresholds[j]), 0.0, 0.0, 1'b1, 1'b0, 5'd10);
+        channel.set_hold(real'(holds[k]), 0.06);
+        wait_end(elapsed);
+        check_pass(name, f_centres[j + 1], thresholds[j], elapsed);
+      end
 
     // Fail cases
     $display("failures");

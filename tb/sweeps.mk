@@ -1,7 +1,8 @@
 # Long sweeps outside the sign-off run
 #
-# Include from the project's root Makefile. tb/sweeps.toml adds the q_level bench to the
-# sign-off configuration and lies outside signoff/, so the CI run never simulates it.
+# Include from the project's root Makefile. tb/sweeps.toml adds the q_level and hold_below
+# benches to the sign-off configuration and lies outside signoff/, so the CI run never
+# simulates them.
 
 SWEEP_CONFIG      ?= tb/sweeps.toml
 SWEEP_JOBS        ?= 2
@@ -11,7 +12,10 @@ Q_LEVEL_CORNERS   ?= tt,slow,fast
 MISMATCH_CORNER   ?= slow
 MISMATCH_SAMPLES  ?= 20
 
-.PHONY: q-level-sweep mismatch
+.PHONY: q-level-sweep mismatch hold-below
+HOLD_CORNERS      ?= tt,slow
+HOLD_BELOW        ?= 1,2,3,4
+HOLD_OUT          ?= hold_below
 
 # Write a sweep's record: its target, its title, its folder under build/ and its bench
 define sweep_record
@@ -32,6 +36,15 @@ q-level-sweep: $(VENV)/ready
 	$(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) q_level --corner $(Q_LEVEL_CORNERS) \
 	    -j $(SWEEP_JOBS) --out build/q_level/signoff > build/q_level/sim.txt 2>&1 || status=$$?; \
 	$(call sweep_record,q-level-sweep,Q against input level at Q 20$(comma) extracted core and schematic blocks,q_level,q_level); \
+	exit $$status
+
+# Step a running oscillation to 1 to 4 codes below the Q threshold, then keep each corner's log
+hold-below: $(VENV)/ready
+	mkdir -p build/$(HOLD_OUT)
+	status=0; \
+	HOLD_BELOW=$(HOLD_BELOW) $(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) hold_below --corner $(HOLD_CORNERS) \
+	    -j $(SWEEP_JOBS) --out build/$(HOLD_OUT)/signoff > build/$(HOLD_OUT)/sim.txt 2>&1 || status=$$?; \
+	$(call sweep_record,hold-below,running oscillation stepped $(subst $(comma), ,$(HOLD_BELOW)) codes below the Q threshold$(comma) extracted core and schematic blocks,$(HOLD_OUT),hold_below); \
 	exit $$status
 
 # Trim on mismatch seeds at one corner, failed seeds included

@@ -243,3 +243,27 @@ def test_shift_pct_either_order():
         measure.shift_pct(18e6, 22e6, 0)
     with pytest.raises(measure.MeasureError):
         measure.shift_pct(np.nan, 22e6, 20e6)
+
+
+def ringing(rate, stop=10e-6, f0=20e6):
+    t = np.linspace(0, stop, 200001)
+    return t, 0.5 * np.exp(-rate * t) * np.sin(2 * np.pi * f0 * t)
+
+
+def test_hold_reads_a_slow_loss_as_held():
+    t, v = ringing(2e4)
+    first, second, held, decay = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)
+    assert held
+    assert decay == pytest.approx(2e4, rel=0.05)
+
+
+def test_hold_reads_a_decay_and_its_rate():
+    t, v = ringing(1e6)
+    first, second, held, decay = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-4)
+    assert not held
+    assert decay == pytest.approx(1e6, rel=0.05)
+
+
+def test_hold_gives_no_rate_under_the_noise():
+    t, v = ringing(1e6)
+    assert measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)[3] is None

@@ -104,4 +104,18 @@ def test_model_takes_every_fitted_parameter():
     source = (Path(__file__).resolve().parent.parent / "model" / "eggwake_channel.va").read_text()
     declared = set(re.findall(r"parameter\s+real\s+(\w+)", source))
     fitted = set(fit.F0_TERMS) | set(fit.DAMPING_TERMS) | set(fit.GAIN_TERMS)
-    assert fitted | {"kappa", "vlim_cal", "vlim_rx", "passive"} <= declared
+    assert fitted | {"kappa", "vlim_cal", "vlim_rx", "passive", "cal_level", "stage_swing",
+                      "squarer_nut", "gain_stage", "squarer_coupling"} <= declared
+
+
+def test_detector_recovered():
+    weak = (7.8e-3, fit.detector_envelope(7.8e-3, 1.1, 0.03))
+    strong = (0.57, fit.detector_envelope(0.57, 1.1, 0.03))
+    swing, nut = fit.detector_fit(weak, strong)
+    assert swing == pytest.approx(1.1, rel=1e-3)
+    assert nut == pytest.approx(0.03, rel=1e-3)
+
+
+def test_detector_fit_refuses_swapped_pairs():
+    with pytest.raises(fit.FitError):
+        fit.detector_fit((0.57, 0.5), (7.8e-3, 0.05))

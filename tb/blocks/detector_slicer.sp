@@ -36,7 +36,7 @@ Xdetector outp outn env env_ref ibdetector vdddetector 0 envelope_detector
 * threshold through 50 kohm, slicer output into the level shifter's 10 fF
 Vthreshold thresholdsource 0 {threshold}
 Rthreshold thresholdsource vth 50k
-Xslicer env env_ref vth data ibslicer vddslicer 0 slicer
+Xslicer env env_ref vth 0 vddslicer data ibslicer vddslicer 0 slicer
 Cdata data 0 10f
 
 * slicer alone, swept in dc about vth for its trip points and hysteresis
@@ -51,8 +51,22 @@ XMramp ramp ramp 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 XMrclamp rclamp rclamp 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 Venvref rampref 0 0.85
 Vramp rampenv rampref dc 0
-Xslicerramp rampenv rampref vth rampout ibramp vdd 0 slicer
+Xslicerramp rampenv rampref vth 0 vdd rampout ibramp vdd 0 slicer
 Crampout rampout 0 10f
+
+* the same slicer with lim_en high, comparing with its calibration level, on a third generator
+Xbiascal cdacf cdacq cgain cdet ibcal cref camp cclamp vdd 0 bias_gen
+XMcdacf cdacf cdacf 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcdacq cdacq cdacq 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcgain cgain cgain 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcdet cdet cdet 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcref cref cref 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcamp camp camp 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+XMcclamp cclamp cclamp 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+Vcalref calref 0 0.85
+Vcalramp calenv calref dc 0
+Xslicercal calenv calref vth vdd 0 calout ibcal vdd 0 slicer
+Ccalout calout 0 10f
 
 .param threshold = 0.015
 
@@ -108,5 +122,14 @@ meas dc fall_ramp find v(rampenv) when v(rampout)=1 fall=1
 let trip_mv = 1e3 * (dc1.rise_ramp - 0.85)
 let hysteresis_mv = 1e3 * (dc1.rise_ramp - fall_ramp)
 print trip_mv hysteresis_mv
+
+echo "running detector_slicer: calibration level"
+dc Vcalramp 0 0.16 0.0002
+meas dc rise_cal find v(calenv) when v(calout)=1 rise=1
+dc Vcalramp 0.16 0 -0.0002
+meas dc fall_cal find v(calenv) when v(calout)=1 fall=1
+let cal_trip_mv = 1e3 * (dc3.rise_cal - 0.85)
+let cal_hysteresis_mv = 1e3 * (dc3.rise_cal - fall_cal)
+print cal_trip_mv cal_hysteresis_mv
 .endc
 .end

@@ -1,0 +1,89 @@
+# Running oscillation stepped below the Q threshold, on the transistor slice
+#
+# The calibration's fine descent walks Q down one code at a time from a running oscillation.
+# If the loop's Q rises with amplitude, the oscillation can hold below the threshold that .ac
+# gives. Each run starts at full Q under the strong clamp, as the calibration does, settles
+# three codes above the threshold with the clamp released, then steps to one to four codes
+# below it, and compares the amplitude's decay with the decay that the .ac Q there predicts.
+import os
+
+import numpy as np
+
+import benchlib
+import measure
+import mixer
+
+KICK_AT = 50e-9
+ABOVE_AT = 0.6e-6
+BELOW_AT = 3.6e-6
+STOP = 9.6e-6
+ABOVE = 3
+# codes below the threshold, or those listed in HOLD_BELOW (for example "6,8,11")
+BELOW = tuple(int(k) for k in os.environ.get("HOLD_BELOW", "1,2,3,4").split(","))
+# amplitude windows after the step below, each a whole number of microseconds long
+EARLY = (0.5e-6, 1.5e-6)
+LATE = (5.0e-6, 6.0e-6)
+
+
+def code_steps(prefix, codes, times, vdd, edge=2e-9):
+    """DAC inputs through 1 kohm that step through the codes at the given times."""
+    lines = []
+    for k in range(7):
+        levels = [benchlib.bits(code)[k] for code in codes]
+        for name, node, invert in ((f"V{prefix}{k}", f"{prefix}s{k}", 0),
+                                   (f"V{prefix}b{k}", f"{prefix}sb{k}", 1)):
+            points = [(0.0, abs(invert - levels[0]))]
+            for at, level in zip(times, levels[1:]):
+                points += [(at, points[-1][1]), (at + edge, abs(invert - level))]
+            lines.append(f"{name} {node} 0 pwl(" + " ".join(f"{t:g} {vdd * v:g}" for t, v in points) + ")")
+        lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} 1k")
+        lines.append(f"R{prefix}b{k} {prefix}sb{k} {prefix}b{k} 1k")
+    return "\n".join(lines)
+
+
+def body(run):
+    found = benchlib.trim(run)
+    f_code, threshold = found["f_code"], found["threshold"]
+    noise = mixer.input_noise(run, f_code, found["q_code"], found["f0"], found["q"])
+    codes = [threshold - k for k in BELOW]
+    small = benchlib.ac_q(run, "hold_ac", f_code, codes)
+
+    held = 0
+    for k, code, ac in zip(BELOW, codes, small):
+        if ac is None:
+            raise benchlib.BenchError(f"the .ac at Q code {code} is unstable, below the threshold {threshold}")
+        f0, q, _ = ac
+        predicted = np.pi * f0 / q
+        tag = f"hold_{k}"
+        control = "\n".join([
+            "save outp outn",
+            f"tran 1n {STOP:g} 0 1n",
+            "let out = v(outp) - v(outn)",
+            f"wrdata {tag}.txt out"])
+        q_sources = code_steps("q", [127, threshold + ABOVE, code], [ABOVE_AT, BELOW_AT], run.vdd)
+        run.ngspice(tag, benchlib.slice_deck(
+            run, f_code, code, mixer.step_sources(KICK_AT, 1e-3, noise), control,
+            q_sources=q_sources, clamp=benchlib.clamp_step_source(run.vdd, ABOVE_AT)))
+        data = np.loadtxt(run.folder / f"{tag}.txt")
+        if data.ndim != 2 or data.shape[1] < 2:
+            raise benchlib.BenchError(f"{tag}.txt is not a transient record")
+        t, out = data[:, 0], data[:, 1]
+        # the output noise grows as the square root of Q
+        noise_rms = noise["output_rms"] * np.sqrt(q / found["q"])
+        above = measure.amplitude(t, out, BELOW_AT - 1e-6, BELOW_AT)
+        early, late, holds, measured = measure.hold_after_step(t, out, BELOW_AT, EARLY, LATE, noise_rms)
+        held += int(holds)
+        rate = "under the noise" if measured is None else f"{measured * 1e-6:.3f} per us"
+        benchlib.progress(f"Q code {code} ({k} below the threshold {threshold}, .ac Q {q:.0f}): "
+                          f"{above * 1e3:.1f} mV at threshold + {ABOVE}, then {early * 1e3:.2f} "
+                          f"and {late * 1e3:.2f} mV, {'held' if holds else 'decayed'}; decay "
+                          f"{rate} against {predicted * 1e-6:.3f} from .ac")
+        if measured is not None:
+            benchlib.figure(f"decay_{k}_per_us", measured * 1e-6)
+        benchlib.figure(f"ac_decay_{k}_per_us", predicted * 1e-6)
+        benchlib.figure(f"holds_{k}", int(holds))
+    benchlib.figure("threshold", threshold)
+    benchlib.figure("codes_held", held)
+
+
+benchlib.main(body)

@@ -206,8 +206,10 @@ the core's own loss, 2 (1 + a) / sqrt(1 + 2a) with a = 2, and the Q enhancement 
 limited by tanh with a limit V_L that takes one value while clamp_en is high (the strong
 clamp at full Q) and another in receive. kappa pulls the oscillation's frequency with its
 amplitude. The gain stage, the squarer of the envelope detector, its 0.15 us low-pass, the
-slicer and the limiter are continuous tanh and log-cosh stages from their design values, and
-they give the logic osc_det and lim_clk. No event function is used.
+slicer and the limiter are continuous tanh and log-cosh stages, and they give the logic
+osc_det and lim_clk. The gain stage's swing and the squarer's slope are fitted to a detector
+run, and the slicer compares with vth in receive and with its calibration level, the
+transistor slicer's trip, while lim_en is high. No event function is used.
 
 The `calibration` bench (`tb/calibration.py`) fits the model at each corner and mismatch
 seed from its own block runs and then calibrates it:
@@ -220,14 +222,27 @@ seed from its own block runs and then calibrates it:
 2. A 2.2 us transient of the slice at F code 64 and Q code 127 from a 1 mV step with the
    strong clamp, released at 1.2 us. The amplitude and counted frequency with each clamp
    give both limits and kappa.
-3. The whole calibration on the model, with the logic under d_cosim (Icarus) and the mixer's
-   seeded noise sized from .noise, until done or fail.
-4. .ac of the model and of the extracted slice at the final codes, for the model's f0 error,
+3. A DC sweep of the slicer with lim_en high for its calibration level, and a 7.5 us
+   transient of the gain stage with its limiter and detector loads, driven through 3.5 kohm
+   a side with 10 mV and then 300 mV at 20 MHz, whose two settled envelopes fix the stage's
+   swing and the squarer's slope.
+4. The whole calibration on the model, with the logic under d_cosim (Icarus) and the mixer's
+   seeded noise sized from .noise, until done or fail, at 1 ns steps (at 2 ns the
+   trapezoidal rule slowed the counted oscillation by 0.5%, one F code).
+5. .ac of the model and of the extracted slice at the final codes, for the model's f0 error,
    the agreement between the two, the extracted peak error, Q and the rejection at 15 and
    25 MHz.
 
 It also prints the untrimmed f0 at F code 64 and Q code 0, which is the spread that the
 calibration removes.
+
+On transistors a running oscillation holds well below the small-signal Q threshold:
+`make hold-below` steps the slice from threshold + 3 to codes below it, and at slow the
+oscillation held 8 codes below and died only at the backed-off code, at tt it held 3 below and
+died 6 below (runs of 2026-12-25). The model limits only by tanh and does not show this, so the
+logic finds the threshold from below, from a core stopped at q_code 0, where the hold cannot
+act, and stops the core again before the back-off. The whole Q search has run on the model and
+on the logic's behavioural bench, not on transistors.
 
 ### Calibration logic flow
 
@@ -237,7 +252,7 @@ OpenROAD-flow-scripts flow of the ihp-sg13g2 platform, from scratch each time, u
 corners together, with clk_ref at 125 ns and lim_clk at 25 ns as asynchronous clocks, a 5%
 early and late derate and a 0.1 ns hold margin (`flow/config.mk`, `flow/eggwake_cal.sdc`).
 OpenSTA then times the routed design with its extracted parasitics, one corner at a time.
-Synthesis gives 1,391 cells with 120 registers (`make -s flow`, 2026-12-25). Both corners read the platform's one
+Synthesis gives 1,451 cells with 118 registers (`make -s flow`, 2026-12-25). Both corners read the platform's one
 parasitics rule set, so the slow and fast figures differ only in their Liberty views. The
 asynchronous clock groups leave the counters' clear (a reset from the clk_ref domain) without
 a recovery or removal check; the counts are read four reference cycles after the window has
@@ -246,22 +261,19 @@ closed.
 ## Operating condition
 
 The SoC must keep the mixer quiet (LO off) while calibration runs. The slicer doubles as the
-oscillation detector, and an in-band signal during calibration would hold it high below the
-Q threshold and pull the full-Q oscillation. data is held low until done.
+oscillation detector, and a strong in-band signal during calibration would hold it high below
+the Q threshold and pull the full-Q oscillation. data is held low until done.
 
 `make calibration-carrier` runs the calibration on the model with a steady 20 MHz carrier
 15 dB above the output noise (the weak OOK level) on the mixer. In its run of 2026-12-25
-(tt, slow and fast, model fitted to the extracted core) the logic raised fail at every
-corner. The carrier pulls the full-Q oscillation, so the coarse search ended on F code 64 at
-tt, 60 at slow and 44 at fast, where 59, 55 and 42 are nearest 20 MHz, and it holds the
-slicer high below the threshold, so the Q descent ran on to codes 15, 18 and 15, which lie
-24, 17 and 32 codes below the model's .ac threshold. The oscillation then did not regrow at
-threshold + 3, and the logic raised fail after its 512-cycle wait, with the extracted Q at
-those codes 10.4, 15.2 and 8.0. Without the carrier the same runs end with done on F codes
-58, 56 and 39.
+(tt, slow and fast, model fitted to the extracted core) the calibration ended with done on
+the same codes as without the carrier at every corner (F codes 60, 56 and 42, Q codes 28, 24
+and 35). The carrier's envelope stays far below the slicer's calibration level of about 80 mV.
+Before the calibration level was built, the same carrier made the logic raise fail at every
+corner.
 
-Set vth to 25 mV. The slicer trips when the envelope rises 25 mV above the no-signal
-envelope and releases about 4 mV lower. With the mixer's noise alone the envelope peaks at
+Set vth to 25 mV. vth sets the slicer's trip in receive only. The slicer trips when the
+envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower. With the mixer's noise alone the envelope peaks at
 13 to 19 mV, and a burst 15 dB above the output noise keeps it above 31 mV (hand-run slice
 decks of 2026-12-24 at tt, slow and fast with the detector and slicer, schematic detector
 and slicer, extracted core). At 15 mV the noise alone reached the trip at the fast corner.
@@ -289,8 +301,10 @@ On a fresh machine these two commands do all the set-up (a Python environment in
 | `make test` | the measurement tests (pytest) |
 
 `.ci/run` installs the system packages it uses, runs `make test` and the same three sign-off
-runs as `make signoff`, but side by side (the core and the crossings on three of eight cores
-each, beside the channel), and fails when sign-off fails.
+runs as `make signoff`, but side by side, and fails when sign-off fails. The channel runs on
+every core, and the core and the crossings run beside it on two jobs each at nice 10, so
+they take only the cores that the channel leaves idle and its longest bench, startup, runs at
+full speed. Their tools' time-outs are doubled (patience 2) for the wait.
 While you work, run one testbench at one corner, for example
 `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/eggwake.toml oscillation --corner tt`.
 
