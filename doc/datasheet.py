@@ -558,11 +558,13 @@ oscillation detector, so a strong in-band signal holds it high below the Q thres
 pulls the frequency of the full-Q oscillation that the logic counts. Both would leave the
 channel with wrong codes. The mixer's own noise is enough to start the oscillation.
 
-A steady 20 MHz carrier 15 dB above the output noise (the weak OOK level) shows the margin on
+A steady 20 MHz carrier 15 dB above the output noise (the weak OOK level) shows the effect on
 the model (`make calibration-carrier`, run of 2026-12-25 at tt, slow and fast, model fitted to
-the extracted core, not the sign-off run). The calibration ended with done on the same codes
-as without the carrier at every corner, because the carrier's envelope stays far below the
-slicer's calibration level of about 80 mV.
+the extracted core, not the sign-off run). The calibration ended with done at every corner, on
+the codes it gives without the carrier at tt and one Q code higher at slow, but at fast on F
+code 48 and Q code 30 in place of 42 and 35, 3.7% from 20 MHz with Q 13. Near the threshold the
+filter's Q is high, and the search from below reads the carrier's steady response as an
+oscillation that has started.
 """
 
 

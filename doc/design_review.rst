@@ -679,8 +679,10 @@ at tt, slow and fast and on 20 seeds at tt, 2026-12-25, unless a line names anot
      - Q 19.4 to 19.7 at the corners and 16.6 to 22.9 on the seeds.
    * - F10
      - Nothing.
-     - With the carrier 15 dB over the output noise the model's calibration ends on the same
-       codes as without it at tt, slow and fast (`make calibration-carrier`, 2026-12-25).
+     - With the carrier 15 dB over the output noise the model's calibration with this descent
+       ended on the same codes as without it at tt, slow and fast (`make calibration-carrier`,
+       2026-12-25). With the later search from below it ends one Q code higher at slow and at
+       fast on F 48, Q 30 (f0 3.7% off, Q 13.0).
    * - F11
      - The back-off waits 32 cycles before done.
      - The transistor run stepping q to the backed-off code and the logic_bench check of data

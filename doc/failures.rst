@@ -521,3 +521,16 @@ their amplitudes. On the model the calibration rows hold with the new logic: f0 
 0.07 to 0.68% and Q 18.1 to 23.6, about one code higher in Q than the descent gave on some
 seeds (calibration, `signoff sim` at tt with 20 seeds and at slow and fast, 2026-12-25). The
 stop before the back-off has not been run on transistors.
+
+Carrier read as an oscillation by the search from below
+-------------------------------------------------------
+
+With the Q search from below, `make calibration-carrier` (a steady 20 MHz carrier 15 dB above
+the output noise on the mixer, on the model) ended at fast on F code 48 and Q code 30 in place
+of 42 and 35, with the model's f0 3.71% from 20 MHz and the extracted Q 13.0; tt was unchanged
+and slow ended one Q code higher (run of 2026-12-25). Near the threshold the filter's Q runs to
+several hundred, and the carrier's steady response there holds the envelope above the
+calibration level for the whole step, which the search takes for an oscillation that has
+started. The earlier descent from a running oscillation left the codes unchanged with the same
+carrier. The operating condition stands: the mixer must be quiet while calibration runs. No
+repair has been tried.

@@ -32,47 +32,41 @@ block decks) run in a few seconds and print no CPU time of their own.
 
 | row | limit | tt | slow | fast | bench, CPU time in s (tt / slow / fast) |
 |---|---|---|---|---|---|
-| osc_startup | at most 2 us | 0.025 us | 0.025 us | 0.076 us | oscillation, 1109 / 1117 / 1084 |
+| osc_startup | at most 2 us | 0.025 us | 0.025 us | 0.076 us | oscillation, 684 / 686 / 651 |
 | osc_count | at most 3% | 0.73% | 1.06% | 0.55% | oscillation |
 | q_loop_stable | at least 20 dB | 82.5 dB | 83.4 dB | 83.3 dB | oscillation |
 | node 1 peak at full Q (own) | under 0.5 V a side | 383 mV | 343 mV | 407 mV | oscillation |
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | bias_startup deck (every bias current within 5% of its final value 3.7 to 4.3 us into the 5 us vdd ramp, before vdd reaches 90%) |
-| ook_weak | 0 bit errors | 0 | 0 | 0 | ook_weak, 1192 / 1192 / 1139 |
-| ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 2089 / 1845 / 2209 |
+| ook_weak | 0 bit errors | 0 | 0 | 0 | ook_weak, 715 / 760 / 678 |
+| ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 1332 / 1190 / 1402 |
 | power | at most 6 mW, tt | 4.51 mW | | | ook_weak |
-| dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 1008 / 860 / 1183 |
-| startup_tuning | code error at most 4, tt | 1 (coarse search ends at 48.4 us on F code 60, trim 59) | | | startup, 3567 |
-| supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 342 / 352 / 298 |
-| q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 692 / 678 / 627 |
+| dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 656 / 528 / 734 |
+| startup_tuning | code error at most 4, tt | 1 (coarse search ends at 48.4 us on F code 60, trim 59) | | | startup, 2425 |
+| supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 208 / 235 / 210 |
+| q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 418 / 399 / 382 |
 | Q at the backed-off code (printed by every trim) | 15 to 28 | 19.8 | 19.6 | 19.5 | trim in each bench |
-| trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 311 / 316 / 332 (one a seed) |
-| loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 39 / 37 / 34 |
-| logic_bench / logic_reset | 0 | 0 / 0 | | | Icarus, 8 s |
-| core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 17 / 18 / 15 |
-| cal_f0_model (model) | at most 1.5% | 0.59% | 0.72% | 2.10% (open) | calibration, 404 / 383 / 376 |
-| model_agreement | at most 1.5% | 0.033% | 0.045% | 0.034% | calibration |
-| cal_peak | at most 3% | 0.55% | 0.76% | 2.06% | calibration |
-| cal_q_min / cal_q_max | 15 to 28 | 14.7 (open) | 17.9 | 13.8 (open) | calibration |
-| rejection | at least 14 dB | 16.7 dB | 17.9 dB | 16.7 dB | calibration |
+| trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 213 / 195 / 193 (one a seed) |
+| loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 27 / 24 / 23 |
+| logic_bench / logic_reset | 0 | 0 / 0 | | | Icarus, 12 s |
+| core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 10 / 13 / 9 |
+| cal_f0_model (model) | at most 1.5% | 0.59% | 0.72% | 0.14% | calibration, 318 / 310 / 299 |
+| model_agreement | at most 1.5% | 0.033% | 0.047% | 0.035% | calibration |
+| cal_peak | at most 3% | 0.62% | 0.76% | 0.11% | calibration |
+| cal_q_min / cal_q_max | 15 to 28 | 19.7 | 19.4 | 19.5 | calibration |
+| rejection | at least 14 dB | 18.7 dB | 18.6 dB | 18.9 dB | calibration |
 | untrimmed f0 at F code 64, Q code 0 (printed) | | 20.58 MHz | 21.10 MHz | 22.77 MHz | calibration |
-| cal_f0_model_mismatch (20 seeds, tt) | at most 1.5% | 0.02 to 1.47% on 19 seeds, 2.79% with fail on seed 11 (open) | | | calibration, 366 to 446 a seed |
-| cal_q_mismatch (20 seeds, tt) | 15 to 28 | 12.7 to 21.6 on 19 seeds, 115 on seed 11 (open) | | | calibration |
-| flow_violations | 0 | 0 | | | flow, 545 |
-| flow_setup / hold, slow | at least 0 ns | 22.56 / 0.396 ns | | | flow |
-| flow_setup / hold, fast | at least 0 ns | 23.88 / 0.136 ns | | | flow |
+| cal_f0_model_mismatch (20 seeds, tt) | at most 1.5% | 0.07 to 0.68% | | | calibration, 284 to 336 a seed |
+| cal_q_mismatch (20 seeds, tt) | 15 to 28 | 18.1 to 23.6 | | | calibration |
+| flow_violations | 0 | 0 | | | flow, 353 |
+| flow_setup / hold, slow | at least 0 ns | 22.36 / 0.386 ns | | | flow |
+| flow_setup / hold, fast | at least 0 ns | 23.80 / 0.129 ns | | | flow |
 
 Every figure in the table comes from the clean-clone CI run of 2026-12-25 (`.ci/run`,
-started 09:31 on 8 cores), its `signoff run signoff/eggwake.toml` and
+started 15:09 on 8 cores), its `signoff run signoff/eggwake.toml` and
 `signoff run signoff/bpf_core.toml`. The calibration is on the model and the .ac at
-its codes on the extracted core; the 20-seed rows at tt gave the same figures in a
-`signoff sim` run of the same commit's bench earlier that day. ook_strong now reads every
-bit at tt and slow and still reads one 0 as 1 at fast; the mixer noise changed to seeded
-tones since the previous CI run, which read one error at tt and fast. The open calibration
-rows are explained in the design failures ("Calibrated Q below 15 on the model").
-At fast, ook_strong read the fifth bit, a 0 after two 1s, as 1. In the previous CI run the
-last 0 was read as 1 at tt and fast, with data falling 2.71 and 2.75 us after the last
-strong burst against the sample 2.5 us into the bit. The row is open in `signoff/pending`
-after three recorded repairs, with the analysis in the design failures.
+its codes on the extracted core. ook_strong reads every bit at tt and slow and still reads one
+0 as 1 at fast, as in the previous CI run. The row is open in `signoff/pending` after three
+recorded repairs, with the analysis in the design failures.
 The bpf_core run found no DRC error, an LVS match, and caught the planted layout fault.
 
 Noise injected in the transient testbenches is an estimate from .noise: ngspice's devices
@@ -95,25 +89,29 @@ pair process, temperature, supply and passives the other way from the locked cor
 |---|---|---|---|---|---|---|
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us |
 | osc_startup | at most 2 us | 0.025 us | 0.075 us | 0.075 us | 0.025 us | 0.025 us |
-| osc_count | at most 3% | 0.69% | 0.73% | 0.50% | 1.00% | 0.70% |
-| q_loop_stable | at least 20 dB | 82.9 dB | 86.3 dB | 78.0 dB | 84.5 dB | 87.5 dB |
-| node 1 peak at full Q (own) | under 0.5 V a side | 331 mV | 410 mV | 444 mV | 318 mV | 388 mV |
+| osc_count | at most 3% | 0.58% | 0.79% | 0.44% | 1.01% | 0.73% |
+| q_loop_stable | at least 20 dB | 82.9 dB | 86.0 dB | 77.7 dB | 83.5 dB | 86.9 dB |
+| node 1 peak at full Q (own) | under 0.5 V a side | 335 mV | 412 mV | 446 mV | 321 mV | 391 mV |
 | supply_f0_shift | at most 5% | 1.51% | 0.88% | 9.05% (open) | 1.10% | 1.08% |
 | q_threshold_low / high | 28 to 100 | 37 / 41 | 35 / 42 | 37 / 43 | 37 / 41 | 35 / 41 |
 | level_up_delay | at most 20 ns | 2.94 ns | 3.51 ns | 4.01 ns | 2.39 ns | 3.02 ns |
 | level_down_delay | at most 10 ns | 1.44 ns | 0.75 ns | 1.10 ns | 0.80 ns | 1.14 ns |
-| slicer on / off, weak burst | at most 1000 ns | 204 / 371 ns | 223 / 386 ns | 208 / 330 ns | 220 / 426 ns | 213 / 388 ns |
-| slicer off, strong burst | at most 1000 ns | 860 ns | 920 ns | 777 ns | 984 ns | 913 ns |
-| slicer recovery | at most 1000 ns | 204 ns | 223 ns | 208 ns | 220 ns | 213 ns |
+| slicer on / off, weak burst | at most 1000 ns | 207 / 378 ns | 227 / 392 ns | 212 / 337 ns | 224 / 434 ns | 217 / 396 ns |
+| slicer off, strong burst | at most 1000 ns | 871 ns | 930 ns | 787 ns | 996 ns | 925 ns |
+| slicer recovery | at most 1000 ns | 207 ns | 227 ns | 212 ns | 224 ns | 217 ns |
 
 These figures come from the `signoff run signoff/crossings.toml` of the same CI run (CPU a
-crossing: oscillation 1000 to 1114 s, q_tracking 565 to 688 s, supply 283 to 381 s). The
+crossing: oscillation 583 to 722 s, q_tracking 346 to 411 s, supply 185 to 228 s). The
 block deck of the detector and slicer runs with vth 15 mV, not the 25 mV that the channel
 benches use. The crossing ss, 85 C with bcs passives leaves supply_f0_shift open at 9.05%,
 because the cells' replica reference needs 2.97 V there and vdd is 3.0 V (see the design
 failures); the row is listed in `signoff/pending`. A lower tails' share, tried on the supply
 bench alone, brought it to 2.04% but moved the Q threshold under 28 at tt and slow, and was
 not kept.
+
+`make calibration-crossings` runs the calibration bench at the same five crossings. Its run of
+2026-12-25 with the present logic put the model's calibrated f0 within 0.08 to 0.72% and the
+extracted Q at its codes between 19.0 and 21.4 at every crossing.
 
 ### Mismatch
 
@@ -265,12 +263,15 @@ oscillation detector, and a strong in-band signal during calibration would hold 
 the Q threshold and pull the full-Q oscillation. data is held low until done.
 
 `make calibration-carrier` runs the calibration on the model with a steady 20 MHz carrier
-15 dB above the output noise (the weak OOK level) on the mixer. In its run of 2026-12-25
-(tt, slow and fast, model fitted to the extracted core) the calibration ended with done on
-the same codes as without the carrier at every corner (F codes 60, 56 and 42, Q codes 28, 24
-and 35). The carrier's envelope stays far below the slicer's calibration level of about 80 mV.
-Before the calibration level was built, the same carrier made the logic raise fail at every
-corner.
+15 dB above the output noise (the weak OOK level) on the mixer. In its run of 2026-12-25 with
+the present logic (tt, slow and fast, model fitted to the extracted core) the calibration
+ended with done at every corner. At tt it ended on the codes it gives without the carrier, at
+slow one Q code higher, and at fast on F code 48 and Q code 30 in place of 42 and 35, with the
+model's f0 3.71% from 20 MHz and the extracted Q 13.0. Near the threshold the filter's Q is
+high, and the search from below reads the carrier's steady response there as an oscillation
+that has started. With the earlier fine descent the same carrier left the codes unchanged at
+every corner, and before the calibration level was built it made the logic raise fail at
+every corner.
 
 Set vth to 25 mV. vth sets the slicer's trip in receive only. The slicer trips when the
 envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower. With the mixer's noise alone the envelope peaks at
@@ -283,14 +284,15 @@ and slicer, extracted core). At 15 mV the noise alone reached the trip at the fa
 You need the sign-off tool `signoff` on the PATH, with ngspice 45, Icarus Verilog and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 At present the run ends in SIGNOFF OPEN, because the rows in `signoff/pending` are open.
-The clean-clone CI run of 2026-12-25 (`.ci/run` with an empty HOME, started 09:31 on 8
-cores, of the commit that took the calibration rows open) passed the build and the tests,
-signed off bpf_core (SIGNOFF PASS), ended the crossings in SIGNOFF OPEN, and ended the channel in SIGNOFF OPEN with only the rows of `signoff/pending` open, its three planted faults caught.
-It exited 0 after 8019 s (134 minutes, ended 11:45). The channel's run starts
-with the 23 calibration runs (three corners and 20 seeds, about 400 CPU seconds each),
-because the locked rows come first, and the startup bench (3567 CPU seconds) starts 54
-minutes in and ends it. The plan's 30 minutes and the 45 aimed at are far off, so the CI time
-is listed in `signoff/pending`.
+The clean-clone CI run of 2026-12-25 (`.ci/run` with an empty HOME, started 15:09 on 8 cores)
+passed the build and the 75 tests, signed off bpf_core (SIGNOFF PASS), and ended the channel
+and the crossings in SIGNOFF OPEN with only rows of `signoff/pending` failing (ook_strong at
+fast, supply_f0_shift at one crossing), the channel's three planted faults and the core's
+layout fault caught. It exited 0 after 94 minutes (ended 16:43). The channel's run took 81
+minutes. It starts with the 23 calibration runs (three corners and 20 seeds, about 300 CPU
+seconds each), because the locked rows come first, and its longest bench, startup (2425 CPU
+seconds), starts 28 minutes in. The crossings, at a low priority beside it, end 12 minutes
+after it. The plan's 30 minutes and the 45 aimed at are not met.
 
 On a fresh machine these two commands do all the set-up (a Python environment in
 `build/venv` and the logic's Icarus builds) and then run:
