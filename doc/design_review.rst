@@ -883,13 +883,16 @@ names another run):
        table).
    * - G2
      - fail when osc_det was high in the last 8 cycles of the stop before the back-off.
-     - The transistor run of the stop and the logic_bench case of a channel that ignores it are
-       not built.
+     - On the transistor slice (`make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1`, tt and slow)
+       2 us at q_code 0 took the oscillation from 498.6 and 931.7 mV to the noise (1.6 mV), and
+       it stayed there at threshold - 11 and - 10. The lowest-threshold seed and the logic_bench
+       case of a channel that ignores the stop are not run.
    * - G3
      - A code counts as held where its late amplitude is at least half its early one, and a
        decay is given only ten times above the noise, with tests of a held, a decaying and a
        noise-floored record.
-     - `make hold-below` has not been run again with the repaired rule.
+     - `make hold-below` again (2026-12-25): held at 1 to 4 codes below at tt, at 1 to 4, 6 and
+       8 below at slow, codes_held 4 and 4, then 0 and 2 in the deep run.
    * - G4, G5, G6
      - Nothing in the logic. The datasheet gives the new calibration time.
      - The transistor make target of G4 and the slow-noise case of G5 are not built.

@@ -494,11 +494,12 @@ with the receive clamp and then to k codes below the .ac threshold, and reads th
 the oscillation held at 875 to 910 mV at 1, 2, 3, 4, 6 and 8 codes below, where the .ac Q (335
 down to 27) predicts a decay of 0.19 to 2.35 per us, and it died only at the backed-off code, 11
 below (from 810 mV at 1.27 per us against 3.2 from .ac). At tt (threshold 39, 498.6 mV) it held
-at 1, 2 and 3 codes below and died at 6, 8 and 11 (`make hold-below`, and `make hold-below
-HOLD_BELOW=6,8,11 HOLD_OUT=hold_deep`, 2026-12-25, extracted core and schematic blocks).
+at 390 to 452 mV at 1, 2, 3 and 4 codes below and died at 6, 8 and 11 (`make hold-below`, and
+`make hold-below HOLD_BELOW=6,8,11 HOLD_OUT=hold_deep`, 2026-12-25, extracted core and
+schematic blocks).
 
 The core's effective Q at the receive clamp's amplitude lies far above its small-signal Q, so
-the logic's fine descent, which walks Q down from a running oscillation, would stop 4 to at
+the logic's fine descent, which walked Q down from a running oscillation, would stop 5 to at
 least 9 codes below the threshold on transistors, and the backed-off Q would fall under
 15 at slow. The channel model limits only by tanh and cannot show it, and the calibration rows
 are judged on the model, so they were met all the same.
@@ -512,15 +513,20 @@ q_code 0 for 16 cycles again and raises fail if osc_det was high in the last 8 o
 logic_bench's behavioural channel holds an oscillation above an amplitude of 0.06 for 2, 4, 12
 and 20 codes below its threshold: the earlier logic ended three codes low or raised fail in all
 twelve cases, the new logic ends on threshold - backoff in all of them, and data stays low for
-200 cycles after done in every case with a back-off of 2 or more. The hold-below bench counted
-a code as held only where the late amplitude was not below the early one, which read every
-held code of these records as decayed, so it now counts a code as held where the late
-amplitude is at least half the early one; the records above predate that and are quoted by
-their amplitudes. On the model the calibration rows hold with the new logic: f0 within 0.59,
+200 cycles after done in every case with a back-off of 2 or more. The hold-below bench first
+counted a code as held only where the late amplitude was not below the early one, which gave
+codes_held 0 in both records although ten of their fourteen codes held. It now counts a code
+as held where the late amplitude is at least half the early one, and reads an early amplitude
+within ten times the noise as no oscillation; the figures above come from its runs with that
+rule. On the model the calibration rows hold with the new logic: f0 within 0.59,
 0.72 and 0.14% at tt, slow and fast with Q 19.7, 19.4 and 19.5, and on 20 seeds at tt f0 within
 0.07 to 0.68% and Q 18.1 to 23.6, about one code higher in Q than the descent gave on some
-seeds (calibration, `signoff sim` at tt with 20 seeds and at slow and fast, 2026-12-25). The
-stop before the back-off has not been run on transistors.
+seeds (calibration, `signoff sim` at tt with 20 seeds and at slow and fast, 2026-12-25). On
+the transistor slice the stop works: `make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1` runs
+threshold + 3, then q_code 0 for 2 us, then 11 or 10 codes below the threshold, and the 931.7
+mV (slow) and 498.6 mV (tt) oscillations were down to 1.55 and 1.59 mV, the noise, by the end
+of the stop and stayed at the noise (2.0 to 2.8 mV) at both codes after it (2026-12-25). The
+lowest-threshold mismatch seed has not been run.
 
 Carrier read as an oscillation by the search from below
 -------------------------------------------------------

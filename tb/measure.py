@@ -277,18 +277,20 @@ DECAY_ABOVE_NOISE = 10
 
 
 def hold_after_step(t, v, at, early, late, noise_rms):
-    """Amplitudes in two windows after a step, whether the oscillation held, and its decay.
+    """Amplitudes in two windows after a step, whether an oscillation held, and its decay.
 
-    It held when the late amplitude is at least half the early one. The decay rate (per
-    second) is given only where the late amplitude stands ten times above the noise, and is
-    None otherwise.
+    An early amplitude within ten times the noise is no oscillation at all, and reads as not
+    held. Otherwise it held when the late amplitude is at least half the early one. The decay
+    rate (per second) is given only where the late amplitude stands ten times above the noise,
+    and is None otherwise.
     """
     first = amplitude(t, v, at + early[0], at + early[1])
     second = amplitude(t, v, at + late[0], at + late[1])
     if first <= 0:
-        raise MeasureError("no oscillation in the early window")
-    held = second >= HELD_FRACTION * first
+        raise MeasureError("the early window holds no signal")
+    running = first > DECAY_ABOVE_NOISE * noise_rms
+    held = running and second >= HELD_FRACTION * first
     decay = None
     if second > DECAY_ABOVE_NOISE * noise_rms:
         decay = float(np.log(first / second) / (late[0] - early[0]))
-    return first, second, held, decay
+    return first, second, held, decay, running

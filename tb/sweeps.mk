@@ -16,6 +16,7 @@ MISMATCH_SAMPLES  ?= 20
 HOLD_CORNERS      ?= tt,slow
 HOLD_BELOW        ?= 1,2,3,4
 HOLD_OUT          ?= hold_below
+HOLD_QUENCH       ?=
 
 # Write a sweep's record: its target, its title, its folder under build/ and its bench
 define sweep_record
@@ -39,10 +40,11 @@ q-level-sweep: $(VENV)/ready
 	exit $$status
 
 # Step a running oscillation to 1 to 4 codes below the Q threshold, then keep each corner's log
+# (HOLD_QUENCH=1 rests q_code at 0 for 2 us before the step, as the logic does before its back-off)
 hold-below: $(VENV)/ready
 	mkdir -p build/$(HOLD_OUT)
 	status=0; \
-	HOLD_BELOW=$(HOLD_BELOW) $(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) hold_below --corner $(HOLD_CORNERS) \
+	HOLD_BELOW=$(HOLD_BELOW) HOLD_QUENCH=$(HOLD_QUENCH) $(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) hold_below --corner $(HOLD_CORNERS) \
 	    -j $(SWEEP_JOBS) --out build/$(HOLD_OUT)/signoff > build/$(HOLD_OUT)/sim.txt 2>&1 || status=$$?; \
 	$(call sweep_record,hold-below,running oscillation stepped $(subst $(comma), ,$(HOLD_BELOW)) codes below the Q threshold$(comma) extracted core and schematic blocks,$(HOLD_OUT),hold_below); \
 	exit $$status

@@ -252,14 +252,14 @@ def ringing(rate, stop=10e-6, f0=20e6):
 
 def test_hold_reads_a_slow_loss_as_held():
     t, v = ringing(2e4)
-    first, second, held, decay = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)
+    first, second, held, decay, running = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)
     assert held
     assert decay == pytest.approx(2e4, rel=0.05)
 
 
 def test_hold_reads_a_decay_and_its_rate():
     t, v = ringing(1e6)
-    first, second, held, decay = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-4)
+    first, second, held, decay, running = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-4)
     assert not held
     assert decay == pytest.approx(1e6, rel=0.05)
 
@@ -267,3 +267,10 @@ def test_hold_reads_a_decay_and_its_rate():
 def test_hold_gives_no_rate_under_the_noise():
     t, v = ringing(1e6)
     assert measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)[3] is None
+
+
+def test_hold_reads_noise_alone_as_no_oscillation():
+    t = np.linspace(0, 10e-6, 200001)
+    v = 2e-3 * np.sin(2 * np.pi * 20e6 * t)
+    first, second, held, decay, running = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)
+    assert not running and not held and decay is None

@@ -236,11 +236,13 @@ calibration removes.
 
 On transistors a running oscillation holds well below the small-signal Q threshold:
 `make hold-below` steps the slice from threshold + 3 to codes below it, and at slow the
-oscillation held 8 codes below and died only at the backed-off code, at tt it held 3 below and
+oscillation held 8 codes below and died only at the backed-off code, at tt it held 4 below and
 died 6 below (runs of 2026-12-25). The model limits only by tanh and does not show this, so the
 logic finds the threshold from below, from a core stopped at q_code 0, where the hold cannot
-act, and stops the core again before the back-off. The whole Q search has run on the model and
-on the logic's behavioural bench, not on transistors.
+act, and stops the core again before the back-off. 2 us at q_code 0 takes the oscillation to
+the noise on the transistor slice at tt and slow, and it stays there at the backed-off code
+(`make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1`). The whole Q search has run on the model
+and on the logic's behavioural bench, not on transistors.
 
 ### Calibration logic flow
 
