@@ -112,17 +112,26 @@ def code_sources(prefix, code, vdd):
     return "\n".join(lines)
 
 
-def code_step_sources(prefix, before, after, at, vdd, edge=2e-9):
-    """DAC inputs that change from one code to another at a given time."""
+def code_sequence_sources(prefix, codes, times, vdd, edge=2e-9):
+    """DAC inputs through 1 kohm that step through the codes at the given times."""
     lines = []
-    for k, (old, new) in enumerate(zip(bits(before), bits(after))):
-        for name, node, a, b in ((f"V{prefix}{k}", f"{prefix}s{k}", old, new),
-                                 (f"V{prefix}b{k}", f"{prefix}sb{k}", 1 - old, 1 - new)):
-            lines.append(f"{name} {node} 0 pwl(0 {vdd * a:g} {at:g} {vdd * a:g} "
-                         f"{at + edge:g} {vdd * b:g})")
+    for k in range(7):
+        levels = [bits(code)[k] for code in codes]
+        for name, node, invert in ((f"V{prefix}{k}", f"{prefix}s{k}", False),
+                                   (f"V{prefix}b{k}", f"{prefix}sb{k}", True)):
+            values = [1 - level if invert else level for level in levels]
+            points = [f"0 {vdd * values[0]:g}"]
+            for at, old, new in zip(times, values, values[1:]):
+                points.append(f"{at:g} {vdd * old:g} {at + edge:g} {vdd * new:g}")
+            lines.append(f"{name} {node} 0 pwl({' '.join(points)})")
         lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} 1k")
         lines.append(f"R{prefix}b{k} {prefix}sb{k} {prefix}b{k} 1k")
     return "\n".join(lines)
+
+
+def code_step_sources(prefix, before, after, at, vdd, edge=2e-9):
+    """DAC inputs that change from one code to another at a given time."""
+    return code_sequence_sources(prefix, [before, after], [at], vdd, edge)
 
 
 def code_alters(prefix, code, vdd):

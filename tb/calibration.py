@@ -69,15 +69,24 @@ CAL_SWEEP = (0.0, 0.2, 0.2e-3)
 ENV_REF = 0.85
 
 
+BIAS_OUTPUTS = ("ib_dacf", "ib_dacq", "ib_gain", "ib_det", "ib_slc", "ib_ref", "ib_amp", "ib_clamp")
+
+
+def bias_block(used):
+    """The channel's bias generator, each output that the deck does not use on a diode."""
+    return "\n".join([
+        f"Xbias {' '.join(BIAS_OUTPUTS)} vdd 0 bias_gen",
+        *(f"XM{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u"
+          for name in BIAS_OUTPUTS if name not in used)])
+
+
 def calibration_level(run):
     """The slicer's rising trip with lim_en high, on the transistors at this corner and sample."""
     start, stop, step = CAL_SWEEP
     deck = "\n".join([
         "* slicer calibration level", run.preamble(),
         f"Vdd vdd 0 {run.vdd:g}",
-        "Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen",
-        *(f"XM{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u"
-          for name in ("ib_dacf", "ib_dacq", "ib_gain", "ib_det", "ib_ref", "ib_amp", "ib_clamp")),
+        bias_block(["ib_slc"]),
         f"Venvref env_ref 0 {ENV_REF:g}",
         "Venv env env_ref dc 0",
         f"Vvth vth_src 0 {channel.VTH:g}",
@@ -117,9 +126,7 @@ def detector_chain(run):
     deck = "\n".join([
         "* gain stage and envelope detector", run.preamble(),
         f"Vdd vdd 0 {run.vdd:g}",
-        "Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen",
-        *(f"XM{name} {name} {name} 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u"
-          for name in ("ib_dacf", "ib_dacq", "ib_slc", "ib_ref", "ib_amp", "ib_clamp")),
+        bias_block(["ib_gain", "ib_det"]),
         f"Vweak weakgate 0 pwl(0 1 {DETECT_SWITCH:g} 1 {DETECT_SWITCH + 1e-9:g} 0)",
         f"Bburst burst 0 v = ({DETECT_WEAK / 2:g} * v(weakgate) + {DETECT_STRONG / 2:g} * (1 - v(weakgate)))"
         f" * sin(6.283185307 * {DETECT_F:g} * time)",

@@ -78,6 +78,11 @@ module channel_model (
     hold_amplitude = above;
   endtask
 
+  // Q codes above the small-signal threshold, half a code on
+  function automatic real small_signal_excess();
+    return real'(q_code) - q_threshold + 0.5;
+  endfunction
+
   function automatic real frequency_mhz();
     return F_NOMINAL_MHZ * (1.0 + F_STEP * (real'(f_code) - f_centre_code))
                          * (1.0 + large_signal_shift * amplitude * amplitude);
@@ -93,7 +98,7 @@ module channel_model (
     if (!oscillation_enabled || $realtime - restart_ns < bias_ready_ns) begin
       amplitude = NOISE_FLOOR;
     end else begin
-      excess    = real'(q_code) - q_threshold + 0.5;
+      excess    = small_signal_excess();
       if (amplitude > hold_amplitude) excess = excess + hold_codes;
       amplitude = amplitude + STEP_NS / GROWTH_NS * amplitude
                               * (excess - LIMIT_CODES * amplitude * amplitude);
@@ -108,8 +113,7 @@ module channel_model (
 
   // Draw the noise's slicer trips
   always #(CHATTER_NS) begin
-    excess = real'(q_code) - q_threshold + 0.5;
-    if (chatter_codes > 0.0 && excess < 0.0 && excess > -chatter_codes)
+    if (chatter_codes > 0.0 && small_signal_excess() < 0.0 && small_signal_excess() > -chatter_codes)
       chatter_high = ($unsigned($random(chatter_seed)) % 100) < CHATTER_PCT;
     else
       chatter_high = 1'b0;

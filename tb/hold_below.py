@@ -27,22 +27,6 @@ EARLY = (0.5e-6, 1.5e-6)
 LATE = (5.0e-6, 6.0e-6)
 
 
-def code_steps(prefix, codes, times, vdd, edge=2e-9):
-    """DAC inputs through 1 kohm that step through the codes at the given times."""
-    lines = []
-    for k in range(7):
-        levels = [benchlib.bits(code)[k] for code in codes]
-        for name, node, invert in ((f"V{prefix}{k}", f"{prefix}s{k}", 0),
-                                   (f"V{prefix}b{k}", f"{prefix}sb{k}", 1)):
-            points = [(0.0, abs(invert - levels[0]))]
-            for at, level in zip(times, levels[1:]):
-                points += [(at, points[-1][1]), (at + edge, abs(invert - level))]
-            lines.append(f"{name} {node} 0 pwl(" + " ".join(f"{t:g} {vdd * v:g}" for t, v in points) + ")")
-        lines.append(f"R{prefix}{k} {prefix}s{k} {prefix}{k} 1k")
-        lines.append(f"R{prefix}b{k} {prefix}sb{k} {prefix}b{k} 1k")
-    return "\n".join(lines)
-
-
 def body(run):
     found = benchlib.trim(run)
     f_code, threshold = found["f_code"], found["threshold"]
@@ -64,10 +48,11 @@ def body(run):
             "let out = v(outp) - v(outn)",
             f"wrdata {tag}.txt out"])
         if QUENCH:
-            q_sources = code_steps("q", [127, threshold + ABOVE, 0, code],
+            q_sources = benchlib.code_sequence_sources("q", [127, threshold + ABOVE, 0, code],
                                    [ABOVE_AT, BELOW_AT, step_at], run.vdd)
         else:
-            q_sources = code_steps("q", [127, threshold + ABOVE, code], [ABOVE_AT, BELOW_AT], run.vdd)
+            q_sources = benchlib.code_sequence_sources("q", [127, threshold + ABOVE, code],
+                                                       [ABOVE_AT, BELOW_AT], run.vdd)
         run.ngspice(tag, benchlib.slice_deck(
             run, f_code, code, mixer.step_sources(KICK_AT, 1e-3, noise), control,
             q_sources=q_sources, clamp=benchlib.clamp_step_source(run.vdd, ABOVE_AT)))
