@@ -225,8 +225,9 @@ seed from its own block runs and then calibrates it:
    a side with 10 mV and then 300 mV at 20 MHz, whose two settled envelopes fix the stage's
    swing and the squarer's slope.
 4. The whole calibration on the model, with the logic under d_cosim (Icarus) and the mixer's
-   seeded noise sized from .noise, until done or fail, at 1 ns steps (at 2 ns the
-   trapezoidal rule slowed the counted oscillation by 0.5%, one F code).
+   seeded noise sized from .noise, until done or fail, at 1 ns steps. In hand runs of the tt
+   model card on 2026-12-25 the trapezoidal rule slowed the counted oscillation by 0.5%, one
+   F code, at 2 ns steps.
 5. .ac of the model and of the extracted slice at the final codes, for the model's f0 error,
    the agreement between the two, the extracted peak error, Q and the rejection at 15 and
    25 MHz.
@@ -276,8 +277,8 @@ every corner, and before the calibration level was built it made the logic raise
 every corner.
 
 Set vth to 25 mV. vth sets the slicer's trip in receive only. The slicer trips when the
-envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower. With the mixer's noise alone the envelope peaks at
-13 to 19 mV, and a burst 15 dB above the output noise keeps it above 31 mV (hand-run slice
+envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower. With the
+mixer's noise alone the envelope peaks at 13 to 19 mV, and a burst 15 dB above the output noise keeps it above 31 mV (hand-run slice
 decks of 2026-12-24 at tt, slow and fast with the detector and slicer, schematic detector
 and slicer, extracted core). At 15 mV the noise alone reached the trip at the fast corner.
 
