@@ -651,14 +651,18 @@ at tt, slow and fast and on 20 seeds at tt, 2026-12-25, unless a line names anot
        step's 128 cycles (a run length of osc_det replaces the 16-cycle history).
      - logic_bench's noise-trip case passes; the earlier logic ended three codes low in two of
        its three runs. The model's descent stops where its .ac threshold lies at every corner
-       and seed (20 seeds at fast not run).
+       and seed. On 20 seeds at fast (`make calibration-mismatch`, 2026-12-25) every
+       calibration ended with done, the model's f0 within 0.01 to 0.39% and the extracted Q at
+       its codes from 17.8 to 22.6.
    * - F2, F3, F4
      - The slicer compares with vdd / 41 from an rppd divider while lim_en is high, switched
        by NMOS passes on lim_on and lim_off, and ignores vth then.
      - Trip with lim_en high 73.3, 80.5 and 87.5 mV at slow, tt and fast, 73.0 to 88.0 mV at
        the crossings (detector and slicer deck), 67.9 to 90.5 mV on 20 seeds at tt. The
-       calibration at vth 10 and 300 mV was not run; vth does not reach the slicer while lim_en
-       is high. The coarse stop code is not printed.
+       calibration at vth 10 and 300 mV (`make calibration-vth`, tt, slow and fast,
+       2026-12-25) measured the same trip with lim_en high and ended on the same codes as at
+       25 mV at every corner (F 60, 56, 42 and Q 28, 24, 35). The coarse stop code is not
+       printed.
    * - F6
      - Slicer inputs of 2u/2u, not 4u/4u, which released the strong burst 1025.7 ns after it
        ended at the crossing ff, -40 C, wcs (design failures).
@@ -885,17 +889,36 @@ names another run):
      - fail when osc_det was high in the last 8 cycles of the stop before the back-off.
      - On the transistor slice (`make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1`, tt and slow)
        2 us at q_code 0 took the oscillation from 498.6 and 931.7 mV to the noise (1.6 mV), and
-       it stayed there at threshold - 11 and - 10. The lowest-threshold seed and the logic_bench
-       case of a channel that ignores the stop are not run.
+       it stayed there at threshold - 11 and - 10. On 20 mismatch seeds at tt (`make hold-seed`,
+       2026-12-25, thresholds 26 to 47) the stop took 429 to 545 mV to 1.2 to 3.4 mV, and no
+       seed held at threshold - 11. The lowest-threshold seed (26) ended the stop at 3.4 mV.
+       logic_bench's three stop_ignored cases keep
+       the channel's envelope while q_code rests at 0 for the second time, and the logic raises
+       fail in all three. With the rule taken out of a copy of the logic all three end in done.
    * - G3
      - A code counts as held where its late amplitude is at least half its early one, and a
        decay is given only ten times above the noise, with tests of a held, a decaying and a
        noise-floored record.
      - `make hold-below` again (2026-12-25): held at 1 to 4 codes below at tt, at 1 to 4, 6 and
        8 below at slow, codes_held 4 and 4, then 0 and 2 in the deep run.
-   * - G4, G5, G6
+   * - G4
+     - Nothing in the logic. `make threshold-start` steps the transistor slice from q_code 0
+       at rest through threshold - 2 to threshold + 1, 16 us a code, with the mixer noise, and
+       reads when the filter output first reaches 11 mV and whether it stays above it over the
+       last 64 cycles of the step, which is what the logic reads.
+     - Run of 2026-12-25, one noise draw at tt and at slow: threshold - 2 stayed under 11 mV
+       (peaks 9.0 and 8.5 mV). Threshold - 1 reached it 4.8 and 5.1 us into its step, fell back
+       and was not taken. The threshold code reached it 1.67 and 1.92 us into its step and was
+       taken, so the search would record threshold - 1 with no lag. One draw a corner gives no
+       miss rate.
+   * - G5
+     - logic_bench's ten slow_noise cases force osc_det high on half of 8 us slots one code
+       below the threshold and expect threshold - backoff - 1 with one code either side.
+     - Eight of the ten end on threshold - backoff and two on threshold - backoff - 2, where
+       noise passed threshold - 1.
+   * - G6
      - Nothing in the logic. The datasheet gives the new calibration time.
-     - The transistor make target of G4 and the slow-noise case of G5 are not built.
+     - logic_bench prints the cycles of every case.
    * - G8
      - logic_bench checks that data stays low for 200 cycles after done in every pass case
        with a back-off of 2 or more.

@@ -49,6 +49,9 @@ NOISE_SWEEP = (901, 5e6, 50e6)
 # in-band carrier on the mixer during calibration, in dB over the output noise (recorded run)
 CARRIER_DB = os.environ.get("CALIBRATION_CARRIER_DB")
 
+# the SoC's receive threshold, in mV where a recorded run sets it
+VTH = float(os.environ.get("CALIBRATION_VTH_MV", channel.VTH * 1e3)) * 1e-3
+
 
 def grid_points(run):
     codes = [(f, q) for f in GRID_F for q in GRID_Q]
@@ -89,7 +92,7 @@ def calibration_level(run):
         bias_block(["ib_slc"]),
         f"Venvref env_ref 0 {ENV_REF:g}",
         "Venv env env_ref dc 0",
-        f"Vvth vth_src 0 {channel.VTH:g}",
+        f"Vvth vth_src 0 {VTH:g}",
         "Rvth vth_src vth 10k",
         "Xslice env env_ref vth vdd 0 out ib_slc vdd 0 slicer",
         "Cout out 0 10f",
@@ -200,7 +203,7 @@ def model_deck(run, card, body, control):
         "* eggwake channel model", card,
         f".option seed={run.seed}",
         f"Vddd vddd 0 {run.vddd:g}",
-        f"Vvth vth_src 0 {channel.VTH:g}",
+        f"Vvth vth_src 0 {VTH:g}",
         "Rvth vth_src vth_pin 10k",
         "Rsp srcp inp 1k",
         "Rsn srcn inn 1k",
@@ -290,7 +293,8 @@ def body(run):
     parameters["vlim_cal"] = fit.limit_fit(strong_amplitude, damping_full, fit.PASSIVE)
     parameters["vlim_rx"] = fit.limit_fit(receive_amplitude, damping_full, fit.PASSIVE)
     parameters["cal_level"] = calibration_level(run)
-    benchlib.progress(f"slicer trip with lim_en high {parameters['cal_level'] * 1e3:.1f} mV")
+    benchlib.progress(f"slicer trip with lim_en high {parameters['cal_level'] * 1e3:.1f} mV, "
+                      f"vth {VTH * 1e3:g} mV")
     weak, strong = detector_chain(run)
     try:
         swing, nut = fit.detector_fit(weak, strong)

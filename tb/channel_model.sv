@@ -23,10 +23,9 @@ module channel_model (
   localparam real LIMITER_MIN   = 0.01;
   localparam real F_NOMINAL_MHZ = 20.0;
   localparam real F_STEP        = 0.007;
-  // Below the threshold the noise envelope can still trip the slicer: within CHATTER_CODES
-  // of it, osc_det is forced high on CHATTER_PCT percent of CHATTER_NS slots, drawn from a
-  // fixed seed.
-  localparam real CHATTER_NS    = 1000.0;
+  // Below the threshold the noise envelope can still trip the slicer: within chatter_codes
+  // of it, osc_det is forced high on CHATTER_PCT percent of chatter_ns slots, drawn from a
+  // fixed seed. The slot follows the noise envelope's correlation time.
   localparam int  CHATTER_PCT   = 50;
 
   // Case settings
@@ -37,11 +36,15 @@ module channel_model (
   bit  oscillation_enabled;
   bit  limiter_stalled;
   real chatter_codes;
+  real chatter_ns = 1000.0;
   bit  chatter_high;
   bit  detected;
   integer chatter_seed;
   real hold_codes;
   real hold_amplitude;
+  int  stop_ignored_from;
+  int  stops;
+  logic [6:0] last_q_code = 7'd0;
 
   real amplitude;
   real restart_ns;
@@ -59,16 +62,20 @@ module channel_model (
     amplitude           = NOISE_FLOOR;
     restart_ns          = $realtime;
     chatter_codes       = 0.0;
+    chatter_ns          = 1000.0;
     chatter_high        = 1'b0;
     hold_codes          = 0.0;
     hold_amplitude      = 1.0e9;
+    stop_ignored_from   = 0;
+    stops               = 0;
     detected            = 1'b0;
     osc_det             = 1'b0;
   endtask
 
   // Let the noise trip the slicer within some codes below the threshold
-  task automatic set_chatter(input real codes, input integer seed);
+  task automatic set_chatter(input real codes, input real slot_ns, input integer seed);
     chatter_codes = codes;
+    chatter_ns    = slot_ns;
     chatter_seed  = seed;
   endtask
 
@@ -76,6 +83,11 @@ module channel_model (
   task automatic set_hold(input real codes, input real above);
     hold_codes     = codes;
     hold_amplitude = above;
+  endtask
+
+  // Keep the envelope where it is while q_code rests at 0, from some stop at code 0 on
+  task automatic set_stop_ignored(input int from_stop);
+    stop_ignored_from = from_stop;
   endtask
 
   // Q codes above the small-signal threshold, half a code on
@@ -95,9 +107,11 @@ module channel_model (
 
   // Integrate the envelope
   always #(STEP_NS) begin
+    if (q_code == 7'd0 && last_q_code != 7'd0) stops = stops + 1;
+    last_q_code = q_code;
     if (!oscillation_enabled || $realtime - restart_ns < bias_ready_ns) begin
       amplitude = NOISE_FLOOR;
-    end else begin
+    end else if (stop_ignored_from == 0 || stops < stop_ignored_from || q_code != 7'd0) begin
       excess    = small_signal_excess();
       if (amplitude > hold_amplitude) excess = excess + hold_codes;
       amplitude = amplitude + STEP_NS / GROWTH_NS * amplitude
@@ -112,7 +126,7 @@ module channel_model (
   end
 
   // Draw the noise's slicer trips
-  always #(CHATTER_NS) begin
+  always #(chatter_ns) begin
     if (chatter_codes > 0.0 && small_signal_excess() < 0.0 && small_signal_excess() > -chatter_codes)
       chatter_high = ($unsigned($random(chatter_seed)) % 100) < CHATTER_PCT;
     else

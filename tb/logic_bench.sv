@@ -97,10 +97,16 @@ module logic_bench;
   // Check the codes of a calibration that must pass
   task automatic check_pass(input string name, input real f_centre, input int threshold,
                             input int elapsed);
+    check_pass_near(name, f_centre, threshold, elapsed, 0);
+  endtask
+
+  // Check a pass whose Q code may lie some codes off threshold - backoff
+  task automatic check_pass_near(input string name, input real f_centre, input int threshold,
+                                 input int elapsed, input int offset);
     int f_expected, q_expected;
     f_expected = $rtoi(f_centre + 0.5);
-    q_expected = threshold - int'(backoff);
-    $display("  %-24s done %0d fail %0d f_code %3d (nearest %3d) q_code %3d (threshold - backoff %3d) cycles %0d",
+    q_expected = threshold - int'(backoff) + offset;
+    $display("  %-24s done %0d fail %0d f_code %3d (nearest %3d) q_code %3d (expected %3d) cycles %0d",
              name, done, fail, f_code, f_expected, q_code, q_expected, elapsed);
     check({name, " done"}, done === 1'b1 && fail === 1'b0);
     check({name, " f_code"}, int'(f_code) - f_expected <= 1 && f_expected - int'(f_code) <= 1);
@@ -194,9 +200,22 @@ module logic_bench;
     foreach (thresholds[j]) begin
       name = $sformatf("noise_trips_q%0d", thresholds[j]);
       reset_case(f_centres[j + 1], real'(thresholds[j]), 0.0, 0.0, 1'b1, 1'b0, 5'd10);
-      channel.set_chatter(2.5, 11 + j);
+      channel.set_chatter(2.5, 1000.0, 11 + j);
       wait_end(elapsed);
       check_pass(name, f_centres[j + 1], thresholds[j], elapsed);
+    end
+
+    // A slow noise envelope one code below the threshold
+    // A pass there records the threshold a code low, so the expected code is
+    // threshold - backoff - 1, with one code either side.
+    $display("slow noise trips one code below the threshold");
+    for (int seed = 1; seed <= 10; seed++) begin
+      name = $sformatf("slow_noise_seed%0d_q%0d", seed, thresholds[seed % 3]);
+      reset_case(f_centres[seed % 3 + 1], real'(thresholds[seed % 3]), 0.0, 0.0, 1'b1, 1'b0,
+                 5'd10);
+      channel.set_chatter(1.0, 8000.0, 100 + seed);
+      wait_end(elapsed);
+      check_pass_near(name, f_centres[seed % 3 + 1], thresholds[seed % 3], elapsed, -1);
     end
 
     // A large oscillation that holds below the threshold
@@ -209,6 +228,16 @@ module logic_bench;
         wait_end(elapsed);
         check_pass(name, f_centres[j + 1], thresholds[j], elapsed);
       end
+
+    // A core that keeps oscillating through the stop before the back-off
+    $display("oscillation not stopped before the back-off");
+    foreach (thresholds[j]) begin
+      name = $sformatf("stop_ignored_q%0d", thresholds[j]);
+      reset_case(f_centres[j + 1], real'(thresholds[j]), 0.0, 0.0, 1'b1, 1'b0, 5'd10);
+      channel.set_stop_ignored(2);
+      wait_end(elapsed);
+      check_fail(name, elapsed, NO_EXPECT);
+    end
 
     // Fail cases
     $display("failures");

@@ -92,3 +92,120 @@ calibration-crossings: all
 	    > build/calibration_crossings/sim.txt 2>&1 || status=$$?; \
 	$(call sweep_record,calibration-crossings,calibration bench at the crossings of signoff/crossings.toml,calibration_crossings,calibration); \
 	exit $$status
+
+CAL_MISMATCH_CORNER   ?= fast
+CAL_MISMATCH_SAMPLES  ?= 20
+CAL_VTH_MV            ?= 10 300
+CAL_VTH_CORNERS       ?= tt,slow,fast
+
+.PHONY: calibration-mismatch calibration-vth calibration-vth-one
+
+# Run the calibration bench on mismatch seeds at one corner
+calibration-mismatch: all
+	mkdir -p build/calibration_mismatch
+	status=0; \
+	$(SWEEP_PATH) signoff sim signoff/eggwake.toml calibration --corner $(CAL_MISMATCH_CORNER) \
+	    --samples $(CAL_MISMATCH_SAMPLES) -j $(SWEEP_JOBS) --out build/calibration_mismatch/signoff \
+	    > build/calibration_mismatch/sim.txt 2>&1 || status=$$?; \
+	$(call sweep_record,calibration-mismatch,calibration bench at $(CAL_MISMATCH_CORNER) on $(CAL_MISMATCH_SAMPLES) mismatch seeds,calibration_mismatch,calibration); \
+	exit $$status
+
+# Calibrate the model with the SoC's vth at each level of CAL_VTH_MV
+calibration-vth: all
+	status=0; \
+	for level in $(CAL_VTH_MV); do \
+	    $(MAKE) --no-print-directory calibration-vth-one CAL_VTH_ONE=$$level || status=1; \
+	done; \
+	exit $$status
+
+calibration-vth-one:
+	mkdir -p build/calibration_vth_$(CAL_VTH_ONE)
+	status=0; \
+	CALIBRATION_VTH_MV=$(CAL_VTH_ONE) $(SWEEP_PATH) signoff sim signoff/eggwake.toml calibration \
+	    --corner $(CAL_VTH_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/calibration_vth_$(CAL_VTH_ONE)/signoff \
+	    > build/calibration_vth_$(CAL_VTH_ONE)/sim.txt 2>&1 || status=$$?; \
+	$(call sweep_record,calibration-vth,model calibration with vth $(CAL_VTH_ONE) mV,calibration_vth_$(CAL_VTH_ONE),calibration); \
+	exit $$status
+
+START_CORNERS     ?= tt,slow
+START_OUT         ?= threshold_start
+HOLD_SAMPLES      ?= 20
+HOLD_SEED_BELOW   ?= 11
+HOLD_SEED_CORNER  ?= tt
+HOLD_SEED_OUT     ?= hold_seed
+
+.PHONY: threshold-start hold-seed
+
+# Step q_code from 0 through threshold - 2 to threshold + 1 with the mixer noise, then keep each corner's log
+threshold-start: $(VENV)/ready
+	mkdir -p build/$(START_OUT)
+	status=0; \
+	$(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) threshold_start --corner $(START_CORNERS) \
+	    -j $(SWEEP_JOBS) --out build/$(START_OUT)/signoff > build/$(START_OUT)/sim.txt 2>&1 || status=$$?; \
+	$(call sweep_record,threshold-start,start of the codes from threshold - 2 to threshold + 1 after q_code 0 from rest$(comma) 16 us a code with the mixer noise$(comma) extracted core and schematic blocks,$(START_OUT),threshold_start); \
+	exit $$status
+
+# Run the stop before the back-off on mismatch samples 1 to HOLD_SAMPLES, then keep each sample's log
+hold-seed: $(VENV)/ready
+	mkdir -p build/$(HOLD_SEED_OUT)
+	status=0; \
+	HOLD_BELOW=$(HOLD_SEED_BELOW) HOLD_QUENCH=1 $(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) hold_below \
+	    --corner $(HOLD_SEED_CORNER) --samples $(HOLD_SAMPLES) -j $(SWEEP_JOBS) --out build/$(HOLD_SEED_OUT)/signoff \
+	    > build/$(HOLD_SEED_OUT)/sim.txt 2>&1 || status=$$?; \
+	$(call sweep_record,hold-seed,stop at q_code 0 then $(subst $(comma), ,$(HOLD_SEED_BELOW)) codes below the Q threshold on mismatch samples 1 to $(HOLD_SAMPLES) at $(HOLD_SEED_CORNER)$(comma) extracted core and schematic blocks,$(HOLD_SEED_OUT),hold_below); \
+	exit $$status
+
+SLICER_CONFIG     ?= tb/slicer_mismatch.toml
+SLICER_CORNERS    ?= tt,slow,fast
+SLICER_SAMPLES    ?= 20
+SLICER_RUNS       := build/slicer_mismatch/signoff/spec/detector_slicer
+SLICER_FIGURES    := trip_mv hysteresis_mv cal_trip_mv cal_hysteresis_mv env_idle_mv
+OOK_WEAK_SAMPLES  ?= 4
+
+.PHONY: slicer-mismatch ook-weak-mismatch
+
+# Run the detector and slicer deck on mismatch seeds, then tabulate each seed's trips
+# A run that lacks a figure is listed as missing and fails the target.
+slicer-mismatch: $(VENV)/ready
+	mkdir -p build/slicer_mismatch
+	status=0; missing=0; \
+	$(SWEEP_PATH) signoff sim $(SLICER_CONFIG) detector_slicer --corner $(SLICER_CORNERS) \
+	    --samples $(SLICER_SAMPLES) -j $(SWEEP_JOBS) --out build/slicer_mismatch/signoff \
+	    > build/slicer_mismatch/sim.txt 2>&1 || status=$$?; \
+	echo "# corner sample $(SLICER_FIGURES)" > build/slicer_mismatch/seeds.txt; \
+	for corner in $(subst $(comma), ,$(SLICER_CORNERS)); do \
+	    for sample in $$(seq 1 $(SLICER_SAMPLES)); do \
+	        log=$$(ls $(SLICER_RUNS)/$${corner}_*sample_$$sample/run.log 2>/dev/null | head -n 1); \
+	        row=$$(awk -v names="$(SLICER_FIGURES)" '$$2 == "=" { value[$$1] = $$3 } \
+	            END { count = split(names, name, " "); for (k = 1; k <= count; k++) { \
+	                if (!(name[k] in value)) exit 1; printf " %.2f", value[name[k]] } }' "$$log" 2>/dev/null) \
+	            && echo "$$corner $$sample$$row" || { echo "$$corner $$sample missing"; missing=$$((missing + 1)); }; \
+	    done; \
+	done >> build/slicer_mismatch/seeds.txt; \
+	for corner in $(subst $(comma), ,$(SLICER_CORNERS)); do \
+	    for column in 3:trip_mv 5:cal_trip_mv; do \
+	        awk -v corner=$$corner -v column=$${column%%:*} -v name=$${column#*:} \
+	            '$$1 == corner && NF == 7 { count++; value = $$column; sum += value; squares += value * value; \
+	                if (count == 1 || value < low) { low = value; lowest = $$2 } \
+	                if (count == 1 || value > high) { high = value; highest = $$2 } } \
+	            END { if (count < 2) { printf "# %s %s: fewer than two seeds\n", corner, name; exit } \
+	                printf "# %s %s over %d seeds: mean %.2f, sigma %.2f, lowest %.2f (sample %d), highest %.2f (sample %d)\n", \
+	                    corner, name, count, sum / count, sqrt((squares - sum * sum / count) / (count - 1)), low, lowest, high, highest }' \
+	            build/slicer_mismatch/seeds.txt; \
+	    done; \
+	done > build/slicer_mismatch/summary.txt; \
+	{ echo "# Generated by make slicer-mismatch (tb/sweeps.mk), do not edit."; \
+	  echo "# detector_slicer at $(SLICER_CORNERS) on $(SLICER_SAMPLES) mismatch seeds, vth 25 mV, schematic blocks, signoff sim exit $$status, $$missing runs missing"; \
+	  cat build/slicer_mismatch/summary.txt build/slicer_mismatch/seeds.txt; \
+	  echo; cat build/slicer_mismatch/sim.txt; } > build/slicer_mismatch/record.txt; \
+	cat build/slicer_mismatch/record.txt; \
+	[ $$status -eq 0 ] && [ $$missing -eq 0 ]
+
+# Run ook_weak at tt on mismatch samples 1 to OOK_WEAK_SAMPLES, then keep each seed's log
+ook-weak-mismatch: all
+	mkdir -p build/ook_weak_mismatch
+	status=0; \
+	$(SWEEP_PATH) signoff sim $(SLICER_CONFIG) ook_weak --corner tt --samples $(OOK_WEAK_SAMPLES) \
+	    -j $(SWEEP_JOBS) --out build/ook_weak_mismatch/signoff > build/ook_weak_mismatch/sim.txt 2>&1 || status=$$?; \
+	$(call sweep_record,ook-weak-mismatch,ook_weak at tt on mismatch samples 1 to $(OOK_WEAK_SAMPLES)$(comma) extracted core and schematic blocks,ook_weak_mismatch,ook_weak); \
+	exit $$status

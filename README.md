@@ -242,8 +242,29 @@ died 6 below (runs of 2026-12-25). The model limits only by tanh and does not sh
 logic finds the threshold from below, from a core stopped at q_code 0, where the hold cannot
 act, and stops the core again before the back-off. 2 us at q_code 0 takes the oscillation to
 the noise on the transistor slice at tt and slow, and it stays there at the backed-off code
-(`make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1`). The whole Q search has run on the model
-and on the logic's behavioural bench, not on transistors.
+(`make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1`). On 20 mismatch seeds at tt (`make
+hold-seed`, thresholds 26 to 47) the same stop took the oscillation from 429 to 545 mV down to
+1.2 to 3.4 mV, and no seed held at threshold - 11.
+
+`make threshold-start` steps the transistor slice from q_code 0 at rest through threshold - 2
+to threshold + 1, 16 us a code, with the mixer noise on, as the search from below does. In its
+run of 2026-12-25 (one noise draw at tt and at slow, 1027 and 954 CPU s) the threshold code
+reached the calibration level of 11 mV at the filter output 1.67 and 1.92 us into its step and
+stayed above it, so the search takes it as the first code that starts. Threshold - 1 reached
+the level 4.8 and 5.1 us into its step but fell back, and threshold - 2 stayed under it.
+
+The calibration does not depend on vth, which reaches the slicer only in receive. `make
+calibration-vth` ran the calibration bench with vth at 10 and at 300 mV (2026-12-25). The
+transistor slicer's trip with lim_en high and the model's codes were the same as at 25 mV at
+tt, slow and fast. `make calibration-mismatch` runs the calibration bench on 20 mismatch seeds
+at fast. In its run of 2026-12-25 every seed ended with done, with the model's f0 within 0.01
+to 0.39%, the extracted Q at the final codes from 17.8 to 22.6, the rejection from 18.0 to
+20.2 dB and 258 to 299 CPU s a seed.
+
+The whole calibration has run on the model and on the logic's behavioural bench, and its
+coarse search on the whole channel in the startup bench. It has not run whole on transistors:
+the startup bench's 56 us took 2425 CPU s, so the 520 to 610 us of a calibration would take
+seven to eight hours of one ngspice thread a corner.
 
 ### Calibration logic flow
 
@@ -320,7 +341,11 @@ draws the core, `make layout-rules` measures LU.b and the wide-line spacing on i
 `make mismatch` and `make q-level-sweep` run the long sweeps described above. `make model`
 compiles the channel model, `make flow` places and routes the calibration logic,
 `make calibration-carrier` and `make calibration-crossings` run the calibration bench with a
-weak in-band carrier and at the crossings, and `make datasheet` writes `doc/datasheet.md`
+weak in-band carrier and at the crossings, `make calibration-vth` and `make
+calibration-mismatch` run it at vth 10 and 300 mV and on 20 seeds at fast, `make hold-below`,
+`make hold-seed` and `make threshold-start` run the Q search's steps on the transistor slice,
+`make slicer-mismatch` and `make ook-weak-mismatch` run the slicer's trips and ook_weak on
+mismatch seeds, and `make datasheet` writes `doc/datasheet.md`
 and its plots from the last `signoff run` of the channel.
 
 ## Layout of the project
