@@ -550,6 +550,10 @@ input through the filter, the gain stage and the envelope detector to the slicer
 while the envelope lies more than vth above the envelope of a replica detector that sees no
 signal. Set vth to 25 mV. The slicer then releases about 4 mV lower, the mixer's noise alone
 stays below the trip at every corner, and a burst 15 dB above the output noise stays above it.
+These margins hold for the nominal slicer only. Under mismatch the trip spreads with a sigma of
+about 11 mV, from 5 to 46 mV at vth 25 mV on 20 seeds (`make slicer-mismatch`, run of
+2026-12-25, schematic detector and slicer, not the sign-off run), so a part can trip on the
+noise or miss a weak burst. This is an open item of the design.
 """
 
 CONDITION = """\

@@ -666,8 +666,11 @@ at tt, slow and fast and on 20 seeds at tt, 2026-12-25, unless a line names anot
    * - F6
      - Slicer inputs of 2u/2u, not 4u/4u, which released the strong burst 1025.7 ns after it
        ended at the crossing ff, -40 C, wcs (design failures).
-     - The receive trip under mismatch was not run; the trip with lim_en high, which includes
-       the divider, spread with sigma 5.9 mV over 20 seeds.
+     - `make slicer-mismatch` (20 seeds at tt, slow and fast, 2026-12-25) gave a receive trip
+       sigma of 10.7 to 11.9 mV, from 5.0 to 46.2 mV, because the second stage and its mirror
+       add almost unreduced at the input (design failures). Not repaired. ook_weak at the
+       lowest-trip seed is not run, because a sample number gives other offsets in the whole
+       channel than in the deck.
    * - F7
      - `make hold-below` steps a running oscillation of the transistor slice from threshold + 3
        to 1 to 4 codes below the .ac threshold.

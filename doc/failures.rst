@@ -435,7 +435,9 @@ With that logic every calibration row was met on the model: f0 within 0.59, 0.72
 at tt, slow and fast, Q 19.7, 19.4 and 19.5 at the final codes on the extracted core, and on 20 seeds at tt
 f0 within 0.07 to 0.57% and Q 16.6 to 22.9 (calibration, `signoff sim` at tt with 20 seeds and
 at slow and fast, 2026-12-25). The slicer's trip with lim_en high spread from 67.9 to 90.5 mV
-over the seeds (sigma 5.9 mV).
+over the seeds (sigma 5.9 mV). That draw was low: the same level deck of the calibration bench
+on 50 seeds at tt spread from 66.9 to 104.5 mV (sigma 8.4 mV), and the detector and slicer deck
+on 50 seeds gave a sigma of 11.7 mV (hand runs of 2026-12-25).
 
 Calibration bench stopped by a d_cosim time reversal
 ----------------------------------------------------
@@ -525,8 +527,9 @@ seeds (calibration, `signoff sim` at tt with 20 seeds and at slow and fast, 2026
 the transistor slice the stop works: `make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1` runs
 threshold + 3, then q_code 0 for 2 us, then 11 or 10 codes below the threshold, and the 931.7
 mV (slow) and 498.6 mV (tt) oscillations were down to 1.55 and 1.59 mV, the noise, by the end
-of the stop and stayed at the noise (2.0 to 2.8 mV) at both codes after it (2026-12-25). The
-lowest-threshold mismatch seed has not been run.
+of the stop and stayed at the noise (2.0 to 2.8 mV) at both codes after it (2026-12-25). On 20
+mismatch seeds at tt (`make hold-seed`) the stop ended at 1.2 to 3.4 mV and no seed held at
+threshold - 11, the lowest threshold (26) included.
 
 Carrier read as an oscillation by the search from below
 -------------------------------------------------------
@@ -540,3 +543,28 @@ calibration level for the whole step, which the search takes for an oscillation 
 started. The earlier descent from a running oscillation left the codes unchanged with the same
 carrier. The operating condition stands: the mixer must be quiet while calibration runs. No
 repair has been tried.
+
+Slicer offset under mismatch
+----------------------------
+
+`make slicer-mismatch` runs the detector and slicer deck on 20 mismatch seeds at tt, slow and
+fast with vth 25 mV. The receive trip spread with a sigma of 11.8, 10.7 and 11.9 mV, from 5.0
+to 46.2 mV, and the trip with lim_en high with a sigma of 11.7 to 12.7 mV (run of 2026-12-25,
+schematic detector and slicer). The deck's receive slicer, a separate draw, held data high
+after the weak burst on one seed at every corner and missed the weak burst on one seed at
+fast. A slicer at 45 mV releases at about 41 mV, above the weak burst's dips (31 mV at tt),
+and one near 5 mV trips on the noise envelope, whose peaks reach about 15 mV.
+
+The review of the calibration detection expected about 2.5 mV from 4u/4u inputs, which put
+the spread on the input pair alone. Gate-offset sources on each device of a nominal tt copy
+moved the trip by 1.00 mV a mV on the inputs, 1.04 on the second-stage pair and 1.7 on the
+NMOS mirror, because the first stage's gain into its 80 kohm loads is only about 1. With the
+kit's threshold-voltage mismatch this gives 4.5, 4.7 and 5.8 mV, about 8.7 mV in all, so larger
+inputs alone would give about 7.6 mV. A repair needs more first-stage gain or a larger second
+stage and mirror, and must keep the strong burst's release within 1000 ns at the ff, -40 C,
+wcs crossing, where it is 996 ns. It has not been made.
+
+ook_weak ran on mismatch samples 1 to 4 at tt with no bit error (`make ook-weak-mismatch`,
+556 to 583 CPU s a seed). A sample number gives other offsets in the whole channel than in the
+block deck, because the kit draws each device's mismatch in netlist order, so these runs do
+not show a channel with a known trip.

@@ -302,6 +302,11 @@ envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower.
 mixer's noise alone the envelope peaks at 13 to 19 mV, and a burst 15 dB above the output noise keeps it above 31 mV (hand-run slice
 decks of 2026-12-24 at tt, slow and fast with the detector and slicer, schematic detector
 and slicer, extracted core). At 15 mV the noise alone reached the trip at the fast corner.
+Under mismatch the receive trip spreads far more than these margins allow: `make
+slicer-mismatch` (20 seeds at tt, slow and fast, 2026-12-25, schematic detector and slicer)
+gave a sigma of 10.7 to 11.9 mV and trips from 5.0 to 46.2 mV at vth 25 mV. The slicer is not
+repaired yet and the item is open in `signoff/pending` (slicer-offset), with its analysis in
+the design failures.
 
 ## Running it
 
