@@ -32,37 +32,37 @@ block decks) run in a few seconds and print no CPU time of their own.
 
 | row | limit | tt | slow | fast | bench, CPU time in s (tt / slow / fast) |
 |---|---|---|---|---|---|
-| osc_startup | at most 2 us | 0.025 us | 0.025 us | 0.076 us | oscillation, 684 / 686 / 651 |
+| osc_startup | at most 2 us | 0.025 us | 0.025 us | 0.076 us | oscillation, 631 / 621 / 593 |
 | osc_count | at most 3% | 0.73% | 1.06% | 0.55% | oscillation |
 | q_loop_stable | at least 20 dB | 82.5 dB | 83.4 dB | 83.3 dB | oscillation |
 | node 1 peak at full Q (own) | under 0.5 V a side | 383 mV | 343 mV | 407 mV | oscillation |
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | bias_startup deck (every bias current within 5% of its final value 3.7 to 4.3 us into the 5 us vdd ramp, before vdd reaches 90%) |
-| ook_weak | 0 bit errors | 0 | 0 | 0 | ook_weak, 715 / 760 / 678 |
-| ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 1332 / 1190 / 1402 |
+| ook_weak | 0 bit errors | 0 | 0 | 0 | ook_weak, 651 / 669 / 629 |
+| ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 1227 / 1118 / 1330 |
 | power | at most 6 mW, tt | 4.51 mW | | | ook_weak |
-| dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 656 / 528 / 734 |
-| startup_tuning | code error at most 4, tt | 1 (coarse search ends at 48.4 us on F code 60, trim 59) | | | startup, 2425 |
-| supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 208 / 235 / 210 |
-| q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 418 / 399 / 382 |
+| dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 572 / 483 / 657 |
+| startup_tuning | code error at most 4, tt | 1 (coarse search ends at 48.4 us on F code 60, trim 59) | | | startup, 2301 |
+| supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 190 / 202 / 175 |
+| q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 394 / 383 / 348 |
 | Q at the backed-off code (printed by every trim) | 15 to 28 | 19.8 | 19.6 | 19.5 | trim in each bench |
-| trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 213 / 195 / 193 (one a seed) |
-| loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 27 / 24 / 23 |
-| logic_bench / logic_reset | 0 | 0 / 0 | | | Icarus, 12 s |
-| core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 10 / 13 / 9 |
-| cal_f0_model (model) | at most 1.5% | 0.59% | 0.72% | 0.14% | calibration, 318 / 310 / 299 |
+| trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 186 / 212 / 198 (one a seed) |
+| loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 26 / 28 / 27 |
+| logic_bench / logic_reset | 0 | 0 / 0 | | | Icarus, 13 s |
+| core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 9 / 10 / 8 |
+| cal_f0_model (model) | at most 1.5% | 0.59% | 0.72% | 0.14% | calibration, 285 / 273 / 259 |
 | model_agreement | at most 1.5% | 0.033% | 0.047% | 0.035% | calibration |
 | cal_peak | at most 3% | 0.62% | 0.76% | 0.11% | calibration |
 | cal_q_min / cal_q_max | 15 to 28 | 19.7 | 19.4 | 19.5 | calibration |
 | rejection | at least 14 dB | 18.7 dB | 18.6 dB | 18.9 dB | calibration |
 | untrimmed f0 at F code 64, Q code 0 (printed) | | 20.58 MHz | 21.10 MHz | 22.77 MHz | calibration |
-| cal_f0_model_mismatch (20 seeds, tt) | at most 1.5% | 0.07 to 0.68% | | | calibration, 284 to 336 a seed |
+| cal_f0_model_mismatch (20 seeds, tt) | at most 1.5% | 0.07 to 0.68% | | | calibration, 267 to 307 a seed |
 | cal_q_mismatch (20 seeds, tt) | 15 to 28 | 18.1 to 23.6 | | | calibration |
-| flow_violations | 0 | 0 | | | flow, 353 |
+| flow_violations | 0 | 0 | | | flow, 335 |
 | flow_setup / hold, slow | at least 0 ns | 22.36 / 0.386 ns | | | flow |
 | flow_setup / hold, fast | at least 0 ns | 23.80 / 0.129 ns | | | flow |
 
 Every figure in the table comes from the clean-clone CI run of 2026-12-25 (`.ci/run`,
-started 15:09 on 8 cores), its `signoff run signoff/eggwake.toml` and
+started 20:23 on 8 cores), its `signoff run signoff/eggwake.toml` and
 `signoff run signoff/bpf_core.toml`. The calibration is on the model and the .ac at
 its codes on the extracted core. ook_strong reads every bit at tt and slow and still reads one
 0 as 1 at fast, as in the previous CI run. The row is open in `signoff/pending` after three
@@ -263,7 +263,7 @@ to 0.39%, the extracted Q at the final codes from 17.8 to 22.6, the rejection fr
 
 The whole calibration has run on the model and on the logic's behavioural bench, and its
 coarse search on the whole channel in the startup bench. It has not run whole on transistors:
-the startup bench's 56 us took 2425 CPU s, so the 520 to 610 us of a calibration would take
+the startup bench's 56 us took 2301 to 2425 CPU s in the CI runs, so the 520 to 610 us of a calibration would take
 seven to eight hours of one ngspice thread a corner.
 
 ### Calibration logic flow
@@ -313,14 +313,14 @@ the design failures.
 You need the sign-off tool `signoff` on the PATH, with ngspice 45, Icarus Verilog and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 At present the run ends in SIGNOFF OPEN, because the rows in `signoff/pending` are open.
-The clean-clone CI run of 2026-12-25 (`.ci/run` with an empty HOME, started 15:09 on 8 cores)
-passed the build and the 75 tests, signed off bpf_core (SIGNOFF PASS), and ended the channel
+The clean-clone CI run of 2026-12-25 (`.ci/run` with an empty HOME, started 20:23 on 8 cores)
+passed the build and the 83 tests, signed off bpf_core (SIGNOFF PASS), and ended the channel
 and the crossings in SIGNOFF OPEN with only rows of `signoff/pending` failing (ook_strong at
 fast, supply_f0_shift at one crossing), the channel's three planted faults and the core's
-layout fault caught. It exited 0 after 94 minutes (ended 16:43). The channel's run took 81
-minutes. It starts with the 23 calibration runs (three corners and 20 seeds, about 300 CPU
-seconds each), because the locked rows come first, and its longest bench, startup (2425 CPU
-seconds), starts 28 minutes in. The crossings, at a low priority beside it, end 12 minutes
+layout fault caught. It exited 0 after 88 minutes (ended 21:51). The channel's run took 76
+minutes. It starts with the 23 calibration runs (three corners and 20 seeds, about 280 CPU
+seconds each), because the locked rows come first, and its longest bench, startup (2301 CPU
+seconds), starts 25 minutes in. The crossings, at a low priority beside it, end 11 minutes
 after it. The plan's 30 minutes and the 45 aimed at are not met.
 
 On a fresh machine these two commands do all the set-up (a Python environment in
