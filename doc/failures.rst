@@ -562,7 +562,36 @@ NMOS mirror, because the first stage's gain into its 80 kohm loads is only about
 kit's threshold-voltage mismatch this gives 4.5, 4.7 and 5.8 mV, about 8.7 mV in all, so larger
 inputs alone would give about 7.6 mV. A repair needs more first-stage gain or a larger second
 stage and mirror, and must keep the strong burst's release within 1000 ns at the ff, -40 C,
-wcs crossing, where it is 996 ns. It has not been made.
+wcs crossing, where it is 996 ns.
+
+Three larger second stages were tried on a copy of the project, each with `make
+slicer-mismatch SLICER_CORNERS=tt` (20 seeds) and the crossings' detector and slicer deck at ff,
+-40 C, wcs (hand runs of 2026-12-25, schematic detector and slicer). None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - second-stage pair, NMOS mirror, second tail
+     - receive trip sigma, range (tt)
+     - strong release, ff, -40 C, wcs
+   * - 2u/1u, 4u/2u, 5 uA (the present slicer)
+     - 11.8 mV, 5.0 to 45.1 mV
+     - 996 ns
+   * - 8u/4u, 16u/8u, 5 uA
+     - 5.1 mV, 15.1 to 33.5 mV
+     - 1153 ns
+   * - 4u/2u, 8u/4u, 5 uA
+     - 7.1 mV, 12.5 to 35.5 mV
+     - 1053 ns
+   * - 8u/4u, 16u/8u, 10 uA
+     - 5.3 mV, 15.1 to 34.1 mV
+     - 1079 ns (956 ns at ss, -40 C, 3.6 V, against 871)
+
+These runs did not isolate why the release slows. A likely cause is the larger mirror: while
+the strong burst steers the whole second tail to one side, the other side's mirror diode goes
+off, and its gate must be charged back by a few uA once the burst ends. The next repair should keep the
+mirror small and lower its share of the offset another way, for example with more first-stage
+gain or a bleed current that keeps the diode on, and should be checked at every crossing.
 
 ook_weak ran on mismatch samples 1 to 4 at tt with no bit error (`make ook-weak-mismatch`,
 556 to 583 CPU s a seed). A sample number gives other offsets in the whole channel than in the
