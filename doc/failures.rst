@@ -564,7 +564,7 @@ inputs alone would give about 7.6 mV. A repair needs more first-stage gain or a 
 stage and mirror, and must keep the strong burst's release within 1000 ns at the ff, -40 C,
 wcs crossing, where it is 996 ns.
 
-Three larger second stages were tried on a copy of the project, each with `make
+Four larger second stages were tried on a copy of the project, each with `make
 slicer-mismatch SLICER_CORNERS=tt` (20 seeds) and the crossings' detector and slicer deck at ff,
 -40 C, wcs (hand runs of 2026-12-25, schematic detector and slicer). None was kept.
 
@@ -586,12 +586,16 @@ slicer-mismatch SLICER_CORNERS=tt` (20 seeds) and the crossings' detector and sl
    * - 8u/4u, 16u/8u, 10 uA
      - 5.3 mV, 15.1 to 34.1 mV
      - 1079 ns (956 ns at ss, -40 C, 3.6 V, against 871)
+   * - 8u/4u, 16u/8u, 5 uA, 1u/4u PMOS bleed into each side of the mirror
+     - 3.1 mV, 16.3 to 27.1 mV (mean 22.4 mV)
+     - 1130 ns (1008 ns at ss, -40 C, 3.6 V)
 
-These runs did not isolate why the release slows. A likely cause is the larger mirror: while
-the strong burst steers the whole second tail to one side, the other side's mirror diode goes
-off, and its gate must be charged back by a few uA once the burst ends. The next repair should keep the
-mirror small and lower its share of the offset another way, for example with more first-stage
-gain or a bleed current that keeps the diode on, and should be checked at every crossing.
+The bleed is meant to keep each mirror diode on while the strong burst steers the whole second
+tail to one side. The release did not come back with it, so a diode that turns off does not
+explain the slow release, and these runs did not find the cause. The bleed also moved the mean
+trip down by about 3 mV and lowered the spread to 3.1 mV. The next repair must find what sets the release first, then lower the
+second stage's share of the offset, for example with more first-stage gain, and be checked at
+every crossing.
 
 ook_weak ran on mismatch samples 1 to 4 at tt with no bit error (`make ook-weak-mismatch`,
 556 to 583 CPU s a seed). A sample number gives other offsets in the whole channel than in the
