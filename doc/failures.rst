@@ -592,10 +592,18 @@ slicer-mismatch SLICER_CORNERS=tt` (20 seeds) and the crossings' detector and sl
 
 The bleed is meant to keep each mirror diode on while the strong burst steers the whole second
 tail to one side. The release did not come back with it, so a diode that turns off does not
-explain the slow release, and these runs did not find the cause. The bleed also moved the mean
-trip down by about 3 mV and lowered the spread to 3.1 mV. The next repair must find what sets the release first, then lower the
-second stage's share of the offset, for example with more first-stage gain, and be checked at
-every crossing.
+explain the slow release. The bleed also moved the mean trip down by about 3 mV and lowered the
+spread to 3.1 mV.
+
+A probe of the slicer's nodes in the same deck at ff, -40 C, wcs (hand runs of 2026-12-25, the
+present slicer and the bleed trial) shows where the time goes. In both, the envelope falls
+under the release trip 0.85 us after the strong burst ends. The present slicer's data falls
+143 ns later, the trial's 277 ns later. During the burst the second stage's output z sits at
+ground, and near the trip it must rise about 0.75 V to flip the output stage, driven by the
+small difference current that an envelope a few mV from the trip gives. The larger drains at
+z slow that rise. The next repair should keep z off the rail during a strong burst (a swing
+clamp) or keep its capacitance small, and then lower the second stage's share of the offset,
+for example with more first-stage gain. It must be checked at every crossing.
 
 ook_weak ran on mismatch samples 1 to 4 at tt with no bit error (`make ook-weak-mismatch`,
 556 to 583 CPU s a seed). A sample number gives other offsets in the whole channel than in the
