@@ -243,8 +243,8 @@ logic finds the threshold from below, from a core stopped at q_code 0, where the
 act, and stops the core again before the back-off. 2 us at q_code 0 takes the oscillation to
 the noise on the transistor slice at tt and slow, and it stays there at the backed-off code
 (`make hold-below HOLD_BELOW=11,10 HOLD_QUENCH=1`). On 20 mismatch seeds at tt (`make
-hold-seed`, thresholds 26 to 47) the same stop took the oscillation from 429 to 545 mV down to
-1.2 to 3.4 mV, and no seed held at threshold - 11.
+hold-seed`, run of 2026-12-25, thresholds 26 to 47) the same stop took the oscillation from
+429 to 545 mV down to 1.2 to 3.4 mV, and no seed held at threshold - 11.
 
 `make threshold-start` steps the transistor slice from q_code 0 at rest through threshold - 2
 to threshold + 1, 16 us a code, with the mixer noise on, as the search from below does. In its
@@ -263,8 +263,8 @@ to 0.39%, the extracted Q at the final codes from 17.8 to 22.6, the rejection fr
 
 The whole calibration has run on the model and on the logic's behavioural bench, and its
 coarse search on the whole channel in the startup bench. It has not run whole on transistors:
-the startup bench's 56 us took 2301 to 2425 CPU s in the CI runs, so the 520 to 610 us of a calibration would take
-seven to eight hours of one ngspice thread a corner.
+the startup bench's 56 us took 2301 to 2425 CPU s in the CI runs of 2026-12-25, so the 520 to
+610 us of a calibration would take seven to eight hours of one ngspice thread a corner.
 
 ### Calibration logic flow
 
