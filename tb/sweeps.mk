@@ -30,24 +30,26 @@ define sweep_record
 cat build/$(3)/record.txt
 endef
 
+# Run one bench of a configuration through signoff sim into build/FOLDER, then keep its record:
+# the target, its title, the folder, the bench, the environment, the configuration and the
+# other arguments of signoff sim
+define sweep_run
+mkdir -p build/$(3)
+status=0; \
+$(5) $(SWEEP_PATH) signoff sim $(6) $(4) $(7) -j $(SWEEP_JOBS) --out build/$(3)/signoff \
+    > build/$(3)/sim.txt 2>&1 || status=$$?; \
+$(call sweep_record,$(1),$(2),$(3),$(4)); \
+exit $$status
+endef
+
 # Sweep the input level up and down at Q 20, then keep each corner's log
 q-level-sweep: $(VENV)/ready
-	mkdir -p build/q_level
-	status=0; \
-	$(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) q_level --corner $(Q_LEVEL_CORNERS) \
-	    -j $(SWEEP_JOBS) --out build/q_level/signoff > build/q_level/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,q-level-sweep,Q against input level at Q 20$(comma) extracted core and schematic blocks,q_level,q_level); \
-	exit $$status
+	$(call sweep_run,q-level-sweep,Q against input level at Q 20$(comma) extracted core and schematic blocks,q_level,q_level,,$(SWEEP_CONFIG),--corner $(Q_LEVEL_CORNERS))
 
 # Step a running oscillation to 1 to 4 codes below the Q threshold, then keep each corner's log
 # (HOLD_QUENCH=1 rests q_code at 0 for 2 us before the step, as the logic does before its back-off)
 hold-below: $(VENV)/ready
-	mkdir -p build/$(HOLD_OUT)
-	status=0; \
-	HOLD_BELOW=$(HOLD_BELOW) HOLD_QUENCH=$(HOLD_QUENCH) $(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) hold_below --corner $(HOLD_CORNERS) \
-	    -j $(SWEEP_JOBS) --out build/$(HOLD_OUT)/signoff > build/$(HOLD_OUT)/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,hold-below,running oscillation stepped $(subst $(comma), ,$(HOLD_BELOW)) codes below the Q threshold$(comma) extracted core and schematic blocks,$(HOLD_OUT),hold_below); \
-	exit $$status
+	$(call sweep_run,hold-below,running oscillation stepped $(subst $(comma), ,$(HOLD_BELOW)) codes below the Q threshold$(comma) extracted core and schematic blocks,$(HOLD_OUT),hold_below,HOLD_BELOW=$(HOLD_BELOW) HOLD_QUENCH=$(HOLD_QUENCH),$(SWEEP_CONFIG),--corner $(HOLD_CORNERS))
 
 # Trim on mismatch seeds at one corner, failed seeds included
 mismatch: $(VENV)/ready
@@ -75,23 +77,11 @@ CROSSING_CORNERS    ?= ss_cold_3v6,ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_3v6_1v08
 
 # Calibrate the model with a weak in-band carrier on the mixer, then keep each corner's log
 calibration-carrier: all
-	mkdir -p build/calibration_carrier
-	status=0; \
-	CALIBRATION_CARRIER_DB=$(CARRIER_DB) $(SWEEP_PATH) signoff sim signoff/eggwake.toml calibration \
-	    --corner $(CARRIER_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/calibration_carrier/signoff \
-	    > build/calibration_carrier/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,calibration-carrier,model calibration with a $(CARRIER_DB) dB in-band carrier at 20 MHz,calibration_carrier,calibration); \
-	exit $$status
+	$(call sweep_run,calibration-carrier,model calibration with a $(CARRIER_DB) dB in-band carrier at 20 MHz,calibration_carrier,calibration,CALIBRATION_CARRIER_DB=$(CARRIER_DB),signoff/eggwake.toml,--corner $(CARRIER_CORNERS) --samples 0)
 
 # Run the calibration bench at each crossing
 calibration-crossings: all
-	mkdir -p build/calibration_crossings
-	status=0; \
-	$(SWEEP_PATH) signoff sim $(CROSSING_CONFIG) calibration --corner $(CROSSING_CORNERS) \
-	    -j $(SWEEP_JOBS) --out build/calibration_crossings/signoff \
-	    > build/calibration_crossings/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,calibration-crossings,calibration bench at the crossings of signoff/crossings.toml,calibration_crossings,calibration); \
-	exit $$status
+	$(call sweep_run,calibration-crossings,calibration bench at the crossings of signoff/crossings.toml,calibration_crossings,calibration,,$(CROSSING_CONFIG),--corner $(CROSSING_CORNERS))
 
 CAL_MISMATCH_CORNER   ?= fast
 CAL_MISMATCH_SAMPLES  ?= 20
@@ -102,13 +92,7 @@ CAL_VTH_CORNERS       ?= tt,slow,fast
 
 # Run the calibration bench on mismatch seeds at one corner
 calibration-mismatch: all
-	mkdir -p build/calibration_mismatch
-	status=0; \
-	$(SWEEP_PATH) signoff sim signoff/eggwake.toml calibration --corner $(CAL_MISMATCH_CORNER) \
-	    --samples $(CAL_MISMATCH_SAMPLES) -j $(SWEEP_JOBS) --out build/calibration_mismatch/signoff \
-	    > build/calibration_mismatch/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,calibration-mismatch,calibration bench at $(CAL_MISMATCH_CORNER) on $(CAL_MISMATCH_SAMPLES) mismatch seeds,calibration_mismatch,calibration); \
-	exit $$status
+	$(call sweep_run,calibration-mismatch,calibration bench at $(CAL_MISMATCH_CORNER) on $(CAL_MISMATCH_SAMPLES) mismatch seeds,calibration_mismatch,calibration,,signoff/eggwake.toml,--corner $(CAL_MISMATCH_CORNER) --samples $(CAL_MISMATCH_SAMPLES))
 
 # Calibrate the model with the SoC's vth at each level of CAL_VTH_MV
 calibration-vth: all
@@ -119,13 +103,7 @@ calibration-vth: all
 	exit $$status
 
 calibration-vth-one:
-	mkdir -p build/calibration_vth_$(CAL_VTH_ONE)
-	status=0; \
-	CALIBRATION_VTH_MV=$(CAL_VTH_ONE) $(SWEEP_PATH) signoff sim signoff/eggwake.toml calibration \
-	    --corner $(CAL_VTH_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/calibration_vth_$(CAL_VTH_ONE)/signoff \
-	    > build/calibration_vth_$(CAL_VTH_ONE)/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,calibration-vth,model calibration with vth $(CAL_VTH_ONE) mV,calibration_vth_$(CAL_VTH_ONE),calibration); \
-	exit $$status
+	$(call sweep_run,calibration-vth,model calibration with vth $(CAL_VTH_ONE) mV,calibration_vth_$(CAL_VTH_ONE),calibration,CALIBRATION_VTH_MV=$(CAL_VTH_ONE),signoff/eggwake.toml,--corner $(CAL_VTH_CORNERS) --samples 0)
 
 START_CORNERS     ?= tt,slow
 START_OUT         ?= threshold_start
@@ -138,22 +116,11 @@ HOLD_SEED_OUT     ?= hold_seed
 
 # Step q_code from 0 through threshold - 2 to threshold + 1 with the mixer noise, then keep each corner's log
 threshold-start: $(VENV)/ready
-	mkdir -p build/$(START_OUT)
-	status=0; \
-	$(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) threshold_start --corner $(START_CORNERS) \
-	    -j $(SWEEP_JOBS) --out build/$(START_OUT)/signoff > build/$(START_OUT)/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,threshold-start,start of the codes from threshold - 2 to threshold + 1 after q_code 0 from rest$(comma) 16 us a code with the mixer noise$(comma) extracted core and schematic blocks,$(START_OUT),threshold_start); \
-	exit $$status
+	$(call sweep_run,threshold-start,start of the codes from threshold - 2 to threshold + 1 after q_code 0 from rest$(comma) 16 us a code with the mixer noise$(comma) extracted core and schematic blocks,$(START_OUT),threshold_start,,$(SWEEP_CONFIG),--corner $(START_CORNERS))
 
 # Run the stop before the back-off on mismatch samples 1 to HOLD_SAMPLES, then keep each sample's log
 hold-seed: $(VENV)/ready
-	mkdir -p build/$(HOLD_SEED_OUT)
-	status=0; \
-	HOLD_BELOW=$(HOLD_SEED_BELOW) HOLD_QUENCH=1 $(SWEEP_PATH) signoff sim $(SWEEP_CONFIG) hold_below \
-	    --corner $(HOLD_SEED_CORNER) --samples $(HOLD_SAMPLES) -j $(SWEEP_JOBS) --out build/$(HOLD_SEED_OUT)/signoff \
-	    > build/$(HOLD_SEED_OUT)/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,hold-seed,stop at q_code 0 then $(subst $(comma), ,$(HOLD_SEED_BELOW)) codes below the Q threshold on mismatch samples 1 to $(HOLD_SAMPLES) at $(HOLD_SEED_CORNER)$(comma) extracted core and schematic blocks,$(HOLD_SEED_OUT),hold_below); \
-	exit $$status
+	$(call sweep_run,hold-seed,stop at q_code 0 then $(subst $(comma), ,$(HOLD_SEED_BELOW)) codes below the Q threshold on mismatch samples 1 to $(HOLD_SAMPLES) at $(HOLD_SEED_CORNER)$(comma) extracted core and schematic blocks,$(HOLD_SEED_OUT),hold_below,HOLD_BELOW=$(HOLD_SEED_BELOW) HOLD_QUENCH=1,$(SWEEP_CONFIG),--corner $(HOLD_SEED_CORNER) --samples $(HOLD_SAMPLES))
 
 SLICER_CONFIG     ?= tb/slicer_mismatch.toml
 SLICER_CORNERS    ?= tt,slow,fast
@@ -203,9 +170,4 @@ slicer-mismatch: $(VENV)/ready
 
 # Run ook_weak at tt on mismatch samples 1 to OOK_WEAK_SAMPLES, then keep each seed's log
 ook-weak-mismatch: all
-	mkdir -p build/ook_weak_mismatch
-	status=0; \
-	$(SWEEP_PATH) signoff sim $(SLICER_CONFIG) ook_weak --corner tt --samples $(OOK_WEAK_SAMPLES) \
-	    -j $(SWEEP_JOBS) --out build/ook_weak_mismatch/signoff > build/ook_weak_mismatch/sim.txt 2>&1 || status=$$?; \
-	$(call sweep_record,ook-weak-mismatch,ook_weak at tt on mismatch samples 1 to $(OOK_WEAK_SAMPLES)$(comma) extracted core and schematic blocks,ook_weak_mismatch,ook_weak); \
-	exit $$status
+	$(call sweep_run,ook-weak-mismatch,ook_weak at tt on mismatch samples 1 to $(OOK_WEAK_SAMPLES)$(comma) extracted core and schematic blocks,ook_weak_mismatch,ook_weak,,$(SLICER_CONFIG),--corner tt --samples $(OOK_WEAK_SAMPLES))
