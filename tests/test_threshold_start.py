@@ -77,3 +77,15 @@ def test_step_outside_the_record_fails():
     ends, amplitude = threshold_start.sliding_amplitude(t, v)
     with pytest.raises(measure.MeasureError):
         threshold_start.start_after_step(ends, amplitude, STEP_AT, SPAN)
+
+
+def test_garbled_records_fail():
+    t, v = tone(lambda t: np.full_like(t, 20e-3), stop=5e-6)
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        threshold_start.sliding_amplitude(t, broken)
+    with pytest.raises(measure.MeasureError):
+        threshold_start.sliding_amplitude(t[::-1], v)
+    with pytest.raises(measure.MeasureError):
+        threshold_start.sliding_amplitude(t[:100], v[:100])
