@@ -48,9 +48,9 @@ module eggwake_cal (
   localparam int Q_FINE_STEP     = 128;
   localparam int Q_FINE_LOOK     = 64;
   localparam int Q_FINE_MARGIN   = 3;
-  localparam int BACKOFF_CYCLES  = 32;
-  localparam int QUENCH_CYCLES   = 16;
-  localparam int QUENCH_LOOK     = 8;
+  localparam int DONE_WAIT       = 32;
+  localparam int STOP_CYCLES     = 16;
+  localparam int STOP_LOOK       = 8;
   localparam int COUNT_BITS      = 10;
   localparam int TIMER_BITS      = 11;
   localparam int RUN_BITS        = 7;
@@ -130,7 +130,7 @@ module eggwake_cal (
   assign osc_steady      = osc_run >= RUN_BITS'(OSC_RUN);
   assign osc_coarse_high = osc_run >= RUN_BITS'(Q_COARSE_LOOK);
   assign osc_fine_high   = osc_run >= RUN_BITS'(Q_FINE_LOOK);
-  assign osc_quenched    = quiet_run >= RUN_BITS'(QUENCH_LOOK);
+  assign osc_quenched    = quiet_run >= RUN_BITS'(STOP_LOOK);
 
   // Count limiter edges
   // The reference domain holds count_clear high between windows, so a stalled
@@ -355,7 +355,7 @@ module eggwake_cal (
 
           // Stop the core at the lowest Q, then return to the code where the descent stopped
           S_Q_QUENCH:
-            if (timer == TIMER_BITS'(QUENCH_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(STOP_CYCLES - 1)) begin
               state  <= S_Q_FINE;
               timer  <= '0;
               q_code <= q_threshold;
@@ -403,7 +403,7 @@ module eggwake_cal (
 
           // Stop the core before the back-off, and fail if it still oscillates
           S_B_QUENCH:
-            if (timer == TIMER_BITS'(QUENCH_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(STOP_CYCLES - 1)) begin
               timer  <= '0;
               lim_en <= 1'b0;
               if (osc_quenched) begin
@@ -417,7 +417,7 @@ module eggwake_cal (
 
           // Let the backed-off code settle before done
           S_BACKOFF:
-            if (timer == TIMER_BITS'(BACKOFF_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(DONE_WAIT - 1)) begin
               state <= S_IDLE;
               done  <= 1'b1;
             end
