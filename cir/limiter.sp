@@ -8,7 +8,10 @@ XCin inp in cap_cmim w=5.8u l=5.8u
 XCdummy inn vss cap_cmim w=5.8u l=5.8u
 
 * self-biased first inverter
-* 500 kohm so the feedback loads the input far less than the coupling cap
+* 500 kohm biases the input at the trip point. Divided by the inverter's gain it loads the
+* input like 26 kohm at 1 MHz (Miller), not 500 kohm. At 20 MHz the gain has fallen to about 5
+* and the input is about 190 kohm against 160 kohm of the coupling cap, so about 98% of the
+* swing reaches the inverter (.ac of the limiter alone at tt)
 XRfeedback first in vss rppd w=0.5u l=962u
 * long devices hold the trip-point current near 13 uA
 XMPfirst first in vdd vdd sg13_hv_pmos w=1.5u l=2u as=0.72p ad=0.72p ps=3.96u pd=3.96u

@@ -24,9 +24,13 @@ xload6 d6 d6 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xload7 d7 d7 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xload8 d8 d8 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
+* copy of the gm-setting resistor at about the reference's own voltage, for the core current
+vrcopy rcopy 0 0.2
+xrcopy rcopy 0 0 rppd w=0.5u l=147u
+
 .control
 set num_threads=1
-save v(vdd) i(vsupply) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8)
+save v(vdd) i(vsupply) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) v(xbias.rs) i(vrcopy)
 echo "running the vdd ramp"
 tran 10n 40u 0 20n
 
@@ -62,6 +66,18 @@ if vecmin(ib_ua) lt 1
   let settle_us = 40
 end
 
+* every output against its design value, four times the core current
+* The core current is the gm-setting resistor's voltage over the copy's resistance. Its value
+* follows 1/(mobility R^2) by design, so the check is of the mirrors and not of the corner.
+let rcopy_current = i(vrcopy)
+let rcore_kohm = 0.2/abs(rcopy_current[length(rcopy_current)-1])/1e3
+let rs_voltage = v(xbias.rs)
+let core_ua = rs_voltage[length(rs_voltage)-1]/rcore_kohm*1e3
+let bias_error_pct = 100
+if core_ua gt 0.1
+  let bias_error_pct = 100*vecmax(abs(ib_ua/(4*core_ua) - 1))
+end
+
 * final currents and power
 let ib_dacf_ua = ib_ua[0]
 let ib_dacq_ua = ib_ua[1]
@@ -73,6 +89,6 @@ let ib_amp_ua = ib_ua[6]
 let ib_clamp_ua = ib_ua[7]
 let supply = -i(vsupply)
 let power_uw = supply[length(supply)-1]*vdd_final*1e6
-print settle_us ramp_settle_us ib_dacf_ua ib_dacq_ua ib_gain_ua ib_det_ua ib_slc_ua ib_ref_ua ib_amp_ua ib_clamp_ua power_uw
+print settle_us ramp_settle_us core_ua rcore_kohm bias_error_pct ib_dacf_ua ib_dacq_ua ib_gain_ua ib_det_ua ib_slc_ua ib_ref_ua ib_amp_ua ib_clamp_ua power_uw
 .endc
 .end

@@ -288,7 +288,9 @@ def body(run):
     table = {(row[0], row[1]): row for row in rows}
     f0_full, damping_full = table[OSC_F_CODE, 127][2:4]
     shifts = [strong_f / f0_full - 1, receive_f / f0_full - 1]
-    parameters["kappa"] = fit.shift_fit([strong_amplitude, receive_amplitude], shifts)
+    # fit the pull at the count condition alone, q_code 127 under the strong clamp, because
+    # the logic counts nowhere else; the receive-clamp point only sets that clamp's limit
+    parameters["kappa"] = fit.shift_fit([strong_amplitude], [shifts[0]])
     parameters["passive"] = fit.PASSIVE
     parameters["vlim_cal"] = fit.limit_fit(strong_amplitude, damping_full, fit.PASSIVE)
     parameters["vlim_rx"] = fit.limit_fit(receive_amplitude, damping_full, fit.PASSIVE)
@@ -336,6 +338,7 @@ def body(run):
     benchlib.figure("full_q_mv", strong_amplitude * 1e3)
     benchlib.figure("full_q_receive_mv", receive_amplitude * 1e3)
     benchlib.figure("full_q_shift_pct", 100 * shifts[0])
+    benchlib.figure("full_q_receive_shift_pct", 100 * shifts[1])
     benchlib.figure("cal_level_mv", parameters["cal_level"] * 1e3)
     benchlib.figure("stage_swing_v", parameters["stage_swing"])
     benchlib.figure("squarer_nut_mv", parameters["squarer_nut"] * 1e3)

@@ -206,6 +206,26 @@ def sample_bits(t, v, level, start, bit_time, count, offset):
     return [int(x > level) for x in np.interp(times, t, v)]
 
 
+def high_time(t, v, level, start, stop):
+    """Time that v spends above level inside [start, stop], with crossings interpolated."""
+    t, v = _arrays(t, v)
+    if stop <= start:
+        raise MeasureError("window must have positive length")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("window lies outside the record")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(grid, t, v) - level
+    total = 0.0
+    for t0, t1, v0, v1 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if v0 > 0 and v1 > 0:
+            total += t1 - t0
+        elif v0 > 0 or v1 > 0:
+            crossing = _crossing(t0, t1, v0, v1, 0.0)
+            total += (crossing - t0) if v0 > 0 else (t1 - crossing)
+    return float(total)
+
+
 def bit_errors(sent, received):
     if len(sent) != len(received) or len(sent) == 0:
         raise MeasureError("patterns differ in length or are empty")

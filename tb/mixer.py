@@ -49,7 +49,20 @@ def input_noise(run, f_code, q_code, f0, q, sweep=SWEEP):
     return dict(density=referred, output_rms=output_rms, gain=gain[k], f0=f0, seed=run.seed)
 
 
-def noise_sources(noise, until=None):
+def noise_gate(since=None, until=None):
+    """B-source factor that passes the noise from since until until (either may be open)."""
+    if since is None and until is None:
+        return "1"
+    if since is None:
+        return f"(time < {until:g} ? 1 : 0)"
+    if until is None:
+        return f"(time >= {since:g} ? 1 : 0)"
+    if until <= since:
+        raise ValueError(f"noise gate closes at {until:g} s, before it opens at {since:g} s")
+    return f"(time >= {since:g} && time < {until:g} ? 1 : 0)"
+
+
+def noise_sources(noise, until=None, since=None):
     """Gaussian noise on each side, half the differential power each, seeded by the run."""
     # Each side is a sum of equal tones with random phases, driven as current sources into
     # 1 ohm. Held samples (trrandom) are avoided because every sample is a breakpoint, and
@@ -62,7 +75,7 @@ def noise_sources(noise, until=None):
     # tone power a side, density^2 / 2 over one spacing
     amplitude = noise["density"] * np.sqrt(NOISE_SPACING)
     generator = np.random.default_rng(noise.get("seed", 1))
-    gate = "1" if until is None else f"(time < {until:g} ? 1 : 0)"
+    gate = noise_gate(since, until)
     lines = []
     for side in ("p", "n"):
         lines.append(f"Rraw{side} raw{side} 0 1")
@@ -89,11 +102,11 @@ def held_noise_sources(noise):
         "Bnn srcn noisen v = v(rawn)"])
 
 
-def step_sources(at, differential, noise, noise_until=None):
+def step_sources(at, differential, noise, noise_until=None, noise_since=None):
     """A differential step into the mixer impedance, with the noise in series."""
     half = differential / 2
     return "\n".join([
-        noise_sources(noise, noise_until),
+        noise_sources(noise, noise_until, noise_since),
         f"Vsp noisep 0 pwl(0 0 {at:g} 0 {at + 1e-9:g} {half:g})",
         f"Vsn noisen 0 pwl(0 0 {at:g} 0 {at + 1e-9:g} {-half:g})"])
 

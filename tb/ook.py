@@ -10,8 +10,14 @@ import mixer
 
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
 BIT_TIME = 4e-6
-START = 4e-6
 SAMPLE_OFFSET = 2.5e-6
+
+# load from reset: the logic stops the core, applies the codes and raises done about
+# (2 + 4 + STOP_CYCLES + DONE_WAIT) reference cycles after the release; the first burst
+# comes at least QUIET_MIN after done, so that data can be watched low with no burst
+RESET_AT = 0.2e-6
+START = 17e-6
+QUIET_MIN = 3e-6
 WEAK_MARGIN_DB = 15
 STRONG_MARGIN_DB = 6
 
@@ -30,7 +36,7 @@ def body(run, case):
 
     stop = START + len(PATTERN) * BIT_TIME + 0.2e-6
     stimulus = mixer.ook_sources(PATTERN, START, BIT_TIME, amplitude, found["f0"], noise)
-    logic = channel.logic_inputs(run, found["f_code"], found["q_code"], load=True, reset_at=0.2e-6)
+    logic = channel.logic_inputs(run, found["f_code"], found["q_code"], load=True, reset_at=RESET_AT)
     # keep only what is measured, because a whole-channel run holding every node takes 4 GB
     control = "\n".join([
         "save data done f_code q_code vdd vddd vdd#branch vddd#branch",
@@ -45,9 +51,21 @@ def body(run, case):
         run, f"Vdd vdd 0 {run.vdd:g}", stimulus, logic, control))
 
     data = np.loadtxt(run.folder / "ook_tran.txt")
-    t, sliced, done = data[:, 0], data[:, 1], data[:, 3]
-    if measure.sample_bits(t, done, run.vddd / 2, START, BIT_TIME, 1, 0)[0] != 1:
+    t, sliced, done, f_line, q_line = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    rises = measure.edge_times(t, done, run.vddd / 2, "rise")
+    if rises.size == 0:
         raise benchlib.BenchError("the logic did not raise done with the loaded codes")
+    done_at = float(rises[0])
+    if START - done_at < QUIET_MIN:
+        raise benchlib.BenchError(f"done rose at {done_at * 1e6:.2f} us, less than "
+                                  f"{QUIET_MIN * 1e6:g} us before the first burst")
+    loaded = [int(round(float(np.interp(done_at + 50e-9, t, line)))) for line in (f_line, q_line)]
+    if loaded != [found["f_code"], found["q_code"]]:
+        raise benchlib.BenchError(f"done rose with codes {loaded}, not the loaded "
+                                  f"{[found['f_code'], found['q_code']]}")
+    false_wake = measure.high_time(t, sliced, run.vddd / 2, done_at, START)
+    benchlib.progress(f"done at {done_at * 1e6:.2f} us, data high for {false_wake * 1e6:.3f} us "
+                      f"before the first burst at {START * 1e6:g} us")
     received = measure.sample_bits(t, sliced, run.vddd / 2, START, BIT_TIME, len(PATTERN),
                                    SAMPLE_OFFSET)
     errors = measure.bit_errors(PATTERN, received)
@@ -61,6 +79,8 @@ def body(run, case):
     benchlib.figure("f_code", found["f_code"])
     benchlib.figure("q_code", found["q_code"])
     benchlib.figure("burst_mv", amplitude * 1e3)
+    benchlib.figure("done_us", done_at * 1e6)
+    benchlib.figure("false_wake_us", false_wake * 1e6)
     benchlib.figure("bit_errors", errors)
     benchlib.figure("power_mw", power * 1e3)
 

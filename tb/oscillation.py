@@ -1,4 +1,6 @@
 # Oscillation bench
+import os
+
 import numpy as np
 
 import benchlib
@@ -13,6 +15,10 @@ STOP = Q_STEP_AT + 5.2e-6
 # the logic releases the strong clamp one reference cycle after the code leaves 127
 CLAMP_LAG = 125e-9
 
+# an F code of a recorded sweep in place of the trimmed one, for the count error across the
+# Q window
+F_CODE = os.environ.get("OSCILLATION_F_CODE")
+
 # counter path after the slice: limiter on, then the logic-side shifter
 COUNTER = """
 Xlim gp gn lim_on lim_out vdd 0 limiter
@@ -24,17 +30,37 @@ Cclk lim_clk 0 5f
 """
 
 
+def codes_at(run, f_code):
+    """Q threshold, backed-off code and .ac peak at a given F code, as the trim finds them."""
+    threshold = benchlib.q_threshold(run, f_code, "given_q")
+    q_code = threshold - (benchlib.BACKOFF + 1)
+    if q_code < 0:
+        raise benchlib.BenchError(f"threshold {threshold} lies below the back-off")
+    peak = benchlib.peaks(run, "given_f", [(f_code, q_code)])[0]
+    if peak is None:
+        raise benchlib.BenchError(f"no .ac peak at F code {f_code}, Q code {q_code}")
+    f0, q, gain = peak
+    benchlib.progress(f"given F code {f_code}: q threshold {threshold}, q_code {q_code}, "
+                      f"f0 {f0 / 1e6:.3f} MHz, Q {q:.1f}")
+    return dict(f_code=f_code, q_code=q_code, threshold=threshold, f0=f0, q=q, gain=gain)
+
+
 def body(run):
-    found = benchlib.trim(run)
+    if F_CODE is None:
+        found = benchlib.trim(run)
+    else:
+        found = codes_at(run, int(F_CODE))
     f_code, q_code = found["f_code"], found["q_code"]
 
     # size the mixer noise from .noise at the backed-off code
     noise = mixer.input_noise(run, f_code, q_code, found["f0"], found["q"])
 
     # step the Q code from full scale to the backed-off code
+    # The core rests at its operating point with no noise until the 1 mV step, so the start-up
+    # is timed from the step and not from a growth that the noise began earlier.
     q_sources = benchlib.code_step_sources("q", 127, q_code, Q_STEP_AT, run.vdd)
     stimulus = "\n".join([
-        mixer.step_sources(STEP_AT, 1e-3, noise, noise_until=Q_STEP_AT),
+        mixer.step_sources(STEP_AT, 1e-3, noise, noise_until=Q_STEP_AT, noise_since=STEP_AT),
         COUNTER.format(vdd=run.vdd, vddd=run.vddd)])
     control = "\n".join([
         "save outp outn lim_clk xcore.n1p xcore.n1n vddf",
@@ -62,7 +88,7 @@ def body(run):
     if edges.size < 10:
         raise benchlib.BenchError(f"only {edges.size} limiter edges in the count window")
     counted = (edges.size - 1) / (2 * (edges[-1] - edges[0]))
-    error_pct = 100 * abs(counted - found["f0"]) / found["f0"]
+    signed_pct = 100 * (counted - found["f0"]) / found["f0"]
 
     # ring-down after the step to the backed-off code, with the mixer noise stopped at the
     # step because its floor (a few mV) would hide a decay of more than 20 dB
@@ -96,7 +122,8 @@ def body(run):
     benchlib.figure("strong_clamp_margin", 127 - strong)
     benchlib.figure("counted_mhz", counted / 1e6)
     benchlib.figure("ac_peak_mhz", found["f0"] / 1e6)
-    benchlib.figure("count_error_pct", error_pct)
+    benchlib.figure("count_error_signed_pct", signed_pct)
+    benchlib.figure("count_error_pct", abs(signed_pct))
     benchlib.figure("decay_db", decay_db)
 
 

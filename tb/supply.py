@@ -17,12 +17,11 @@ def peak_at_supply(run, found, vdd):
     codes = [(found["f_code"], found["q_code"])]
     freq, real, imaginary = benchlib.ac_responses(shifted, tag, codes)[0]
     try:
-        f0, q, _ = measure.ac_peak(freq, np.hypot(real, imaginary))
+        f0, _, _ = measure.ac_peak(freq, np.hypot(real, imaginary))
     except measure.MeasureError as error:
         raise benchlib.BenchError(f"no .ac peak at vdd {vdd:g} V: {error}") from None
     side = "right" if measure.pole_unstable(freq, real, imaginary) else "left"
-    benchlib.progress(f"vdd {vdd:g} V: f0 {f0 / 1e6:.3f} MHz, Q {q:.1f}, "
-                      f"poles in the {side} half-plane")
+    benchlib.progress(f"vdd {vdd:g} V: f0 {f0 / 1e6:.3f} MHz, poles in the {side} half-plane")
     return f0
 
 

@@ -171,3 +171,33 @@ slicer-mismatch: $(VENV)/ready
 # Run ook_weak at tt on mismatch samples 1 to OOK_WEAK_SAMPLES, then keep each seed's log
 ook-weak-mismatch: all
 	$(call sweep_run,ook-weak-mismatch,ook_weak at tt on mismatch samples 1 to $(OOK_WEAK_SAMPLES)$(comma) extracted core and schematic blocks,ook_weak_mismatch,ook_weak,,$(SLICER_CONFIG),--corner tt --samples $(OOK_WEAK_SAMPLES))
+
+COUNT_CORNERS     ?= tt,slow,fast
+COUNT_F_CODES     ?= 8 119
+COUNT_SEED_CORNER ?= slow
+COUNT_SAMPLES     ?= 20
+
+.PHONY: count-error count-error-trim count-error-code count-error-seeds
+
+# Run the oscillation bench at the trimmed F code, at the F codes whose thresholds bound the
+# Q window and on mismatch seeds, then tabulate the signed count error and the fine target
+count-error: $(VENV)/ready
+	status=0; \
+	$(MAKE) --no-print-directory count-error-trim || status=1; \
+	for code in $(COUNT_F_CODES); do \
+	    $(MAKE) --no-print-directory count-error-code COUNT_F_CODE=$$code || status=1; \
+	done; \
+	$(MAKE) --no-print-directory count-error-seeds || status=1; \
+	$(PYTHON) tb/count_error.py build/count_error_trim $(foreach code,$(COUNT_F_CODES),build/count_error_f$(code)) \
+	    build/count_error_seeds > build/count_error.txt || status=1; \
+	cat build/count_error.txt; \
+	exit $$status
+
+count-error-trim:
+	$(call sweep_run,count-error,oscillation bench at the trimmed F code,count_error_trim,oscillation,,signoff/eggwake.toml,--corner $(COUNT_CORNERS) --samples 0)
+
+count-error-code:
+	$(call sweep_run,count-error,oscillation bench at F code $(COUNT_F_CODE),count_error_f$(COUNT_F_CODE),oscillation,OSCILLATION_F_CODE=$(COUNT_F_CODE),signoff/eggwake.toml,--corner $(COUNT_CORNERS) --samples 0)
+
+count-error-seeds:
+	$(call sweep_run,count-error,oscillation bench at $(COUNT_SEED_CORNER) on $(COUNT_SAMPLES) mismatch seeds,count_error_seeds,oscillation,,signoff/eggwake.toml,--corner $(COUNT_SEED_CORNER) --samples $(COUNT_SAMPLES))

@@ -274,3 +274,32 @@ def test_hold_reads_noise_alone_as_no_oscillation():
     v = 2e-3 * np.sin(2 * np.pi * 20e6 * t)
     first, second, held, decay, running = measure.hold_after_step(t, v, 0, (0.5e-6, 1.5e-6), (5e-6, 6e-6), 1e-3)
     assert not running and not held and decay is None
+
+
+def test_high_time_counts_pulses_inside_the_window():
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.where((t >= 2e-6) & (t < 3e-6) | (t >= 6e-6) & (t < 6.5e-6), 1.2, 0.0)
+    assert measure.high_time(t, v, 0.6, 0, 10e-6) == pytest.approx(1.5e-6, abs=2e-9)
+    # a window that cuts a pulse counts only its part
+    assert measure.high_time(t, v, 0.6, 2.5e-6, 10e-6) == pytest.approx(1.0e-6, abs=2e-9)
+    # low all through, and inverted
+    assert measure.high_time(t, v, 0.6, 3.5e-6, 5.5e-6) == 0.0
+    assert measure.high_time(t, 1.2 - v, 0.6, 0, 10e-6) == pytest.approx(8.5e-6, abs=2e-9)
+
+
+def test_high_time_interpolates_a_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.high_time(t, v, 0.25, 0.0, 3.0) == pytest.approx(1.75)
+
+
+def test_high_time_refuses_bad_input():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t, t, 0.5, 0.5, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t, t, 0.5, 0.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t, np.full(11, np.nan), 0.5, 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t[:2], t[:2], 0.5, 0.0, 1.0)

@@ -58,3 +58,14 @@ def test_held_samples_match_density_at_f0():
     step = mixer.HELD_STEP
     one_side = sigmas[0] ** 2 * 2 * step * np.sinc(NOISE["f0"] * step) ** 2
     assert np.sqrt(2 * one_side) == pytest.approx(NOISE["density"], rel=1e-3)
+
+
+def test_noise_gate_opens_and_closes():
+    assert mixer.noise_gate() == "1"
+    assert mixer.noise_gate(until=2e-6) == "(time < 2e-06 ? 1 : 0)"
+    assert mixer.noise_gate(since=2e-7) == "(time >= 2e-07 ? 1 : 0)"
+    assert mixer.noise_gate(2e-7, 5e-6) == "(time >= 2e-07 && time < 5e-06 ? 1 : 0)"
+    assert "(time >= 2e-07 && time < 5e-06 ? 1 : 0)" in mixer.step_sources(
+        2e-7, 1e-3, NOISE, noise_until=5e-6, noise_since=2e-7)
+    with pytest.raises(ValueError):
+        mixer.noise_gate(5e-6, 2e-7)
