@@ -44,16 +44,15 @@ module eggwake_cal (
   localparam int FINE_BELOW      = 8;
   localparam int Q_COARSE_STEP   = 32;
   localparam int Q_COARSE_LOOK   = 8;
-  localparam int RECOVER_TIMEOUT = 512;
   localparam int Q_FINE_STEP     = 128;
   localparam int Q_FINE_LOOK     = 64;
-  localparam int Q_FINE_MARGIN   = 3;
-  localparam int DONE_WAIT       = 32;
-  localparam int STOP_CYCLES     = 16;
+  localparam int STOP_CYCLES     = 64;
   localparam int STOP_LOOK       = 8;
+  localparam int DONE_WAIT       = 32;
+  // Timer and run counters hold the waits above up to 256 cycles
   localparam int COUNT_BITS      = 10;
   localparam int TIMER_BITS      = 11;
-  localparam int RUN_BITS        = 7;
+  localparam int RUN_BITS        = 9;
 
   // Sequence states
   localparam logic [3:0] S_BOOT      = 4'd0;
@@ -65,9 +64,9 @@ module eggwake_cal (
   localparam logic [3:0] S_Q_COARSE  = 4'd6;
   localparam logic [3:0] S_Q_QUENCH  = 4'd7;
   localparam logic [3:0] S_Q_FINE    = 4'd8;
-  localparam logic [3:0] S_F_RECOVER = 4'd9;
-  localparam logic [3:0] S_B_QUENCH  = 4'd10;
-  localparam logic [3:0] S_BACKOFF   = 4'd11;
+  localparam logic [3:0] S_B_QUENCH  = 4'd9;
+  localparam logic [3:0] S_L_QUENCH  = 4'd10;
+  localparam logic [3:0] S_APPLY     = 4'd11;
 
   // Frequency search phases
   localparam logic [1:0] P_COARSE = 2'd0;
@@ -87,7 +86,7 @@ module eggwake_cal (
 
   // Synchronise the asynchronous inputs
   logic [1:0] osc_sync, start_sync, load_sync;
-  logic       start_last;
+  logic       start_last, load_last;
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
@@ -95,21 +94,24 @@ module eggwake_cal (
       start_sync <= 2'b00;
       load_sync  <= 2'b00;
       start_last <= 1'b0;
+      load_last  <= 1'b0;
     end else begin
       osc_sync   <= {osc_sync[0], osc_det};
       start_sync <= {start_sync[0], start};
       load_sync  <= {load_sync[0], load};
       start_last <= start_sync[1];
+      load_last  <= load_sync[1];
     end
 
-  logic osc_now, start_rise, load_now;
+  logic osc_now, start_rise, load_now, load_rise;
 
   assign osc_now    = osc_sync[1];
   assign start_rise = start_sync[1] & ~start_last;
   assign load_now   = load_sync[1];
+  assign load_rise  = load_sync[1] & ~load_last;
 
   // Count the cycles that osc_det has been high, and low, without a break
-  // The fine search takes an oscillation as started only once osc_det has been high over the
+  // The Q search takes an oscillation as started only once osc_det has been high over the
   // last 64 cycles, so a noise envelope that trips the slicer now and then reads as none.
   logic [RUN_BITS-1:0] osc_run, quiet_run;
 
@@ -176,18 +178,18 @@ module eggwake_cal (
   // Code arithmetic with saturation
   logic [6:0] f_base, f_step, f_kept, f_next, f_fine_base, f_fine_first, f_result;
   logic [6:0] q_threshold;
-  logic [7:0] f_next_sum, f_fine_sum, q_margin;
+  logic [7:0] f_next_sum, f_fine_sum;
 
   assign f_kept       = count_keep ? f_code : f_base;
   assign f_next_sum   = {1'b0, f_kept} + {2'b00, f_step[6:1]};
   assign f_next       = f_next_sum[7] ? 7'(CODE_MAX) : f_next_sum[6:0];
-  assign f_fine_base  = (f_code > 7'(FINE_BELOW)) ? f_code - 7'(FINE_BELOW) : 7'd0;
+  assign f_fine_base  = (f_kept > 7'(FINE_BELOW)) ? f_kept - 7'(FINE_BELOW) : 7'd0;
   assign f_fine_sum   = {1'b0, f_fine_base} + 8'(FINE_BELOW);
   assign f_fine_first = f_fine_sum[7] ? 7'(CODE_MAX) : f_fine_sum[6:0];
   assign f_result     = high_closer ? f_code : f_base;
-  assign q_margin     = {1'b0, q_code} + 8'(Q_FINE_MARGIN - 1);
 
   // Run the calibration sequence
+  // Every fail returns q_code to 0, where the core cannot oscillate.
   logic [3:0]            state;
   logic [TIMER_BITS-1:0] timer;
 
@@ -197,7 +199,7 @@ module eggwake_cal (
       timer       <= '0;
       phase       <= P_COARSE;
       f_code      <= 7'(F_START);
-      q_code      <= 7'(CODE_MAX);
+      q_code      <= '0;
       f_base      <= '0;
       f_step      <= '0;
       q_threshold <= '0;
@@ -219,24 +221,24 @@ module eggwake_cal (
         case (state)
           S_BOOT:
             if (timer == TIMER_BITS'(BOOT_CYCLES - 1)) begin
+              timer <= '0;
               if (load_now) begin
-                state  <= S_IDLE;
-                f_code <= f_load;
-                q_code <= q_load;
-                done   <= 1'b1;
+                state <= S_L_QUENCH;
               end else begin
                 state  <= S_START;
-                timer  <= '0;
+                q_code <= 7'(CODE_MAX);
                 lim_en <= 1'b1;
               end
             end
 
+          // Act on the edge of load only, so a load held high reloads once
           S_IDLE:
-            if (load_now) begin
-              f_code <= f_load;
-              q_code <= q_load;
+            if (load_rise) begin
+              state  <= S_L_QUENCH;
+              timer  <= '0;
+              q_code <= '0;
               lim_en <= 1'b0;
-              done   <= 1'b1;
+              done   <= 1'b0;
               fail   <= 1'b0;
             end else if (start_rise) begin
               state  <= S_START;
@@ -259,6 +261,7 @@ module eggwake_cal (
               f_code <= 7'(F_START);
             end else if (timer == TIMER_BITS'(START_TIMEOUT - 1)) begin
               state  <= S_IDLE;
+              q_code <= '0;
               lim_en <= 1'b0;
               fail   <= 1'b1;
             end
@@ -283,22 +286,25 @@ module eggwake_cal (
               timer <= '0;
               if (count_dead) begin
                 state  <= S_IDLE;
+                q_code <= '0;
                 lim_en <= 1'b0;
                 fail   <= 1'b1;
               end else begin
                 case (phase)
+                  // Search the bits, then restart the fine bits below the coarse result
                   P_COARSE, P_FINE: begin
-                    f_base <= f_kept;
-                    if (f_step == ((phase == P_COARSE) ? 7'(COARSE_LAST) : 7'd1)) begin
+                    state <= S_SETTLE;
+                    if (phase == P_COARSE && f_step == 7'(COARSE_LAST)) begin
+                      phase  <= P_FINE;
+                      f_base <= f_fine_base;
+                      f_step <= 7'(FINE_BELOW);
+                      f_code <= f_fine_first;
+                    end else if (phase == P_FINE && f_step == 7'd1) begin
+                      phase  <= P_LOW;
+                      f_base <= f_kept;
                       f_code <= f_kept;
-                      if (phase == P_COARSE) begin
-                        state <= S_Q_COARSE;
-                      end else begin
-                        state <= S_SETTLE;
-                        phase <= P_LOW;
-                      end
                     end else begin
-                      state  <= S_SETTLE;
+                      f_base <= f_kept;
                       f_step <= f_step >> 1;
                       f_code <= f_next;
                     end
@@ -311,20 +317,16 @@ module eggwake_cal (
                     f_code    <= (f_base == 7'(CODE_MAX)) ? f_base : f_base + 1'b1;
                   end
 
+                  // Keep the closer of the two codes and start the Q descent
                   P_HIGH: begin
                     f_code <= f_result;
                     if (f_result == 7'd0 || f_result == 7'(CODE_MAX)) begin
-                      state  <= S_IDLE;
-                      lim_en <= 1'b0;
-                      fail   <= 1'b1;
-                    end else if (q_threshold < {2'b00, backoff}) begin
                       state  <= S_IDLE;
                       q_code <= '0;
                       lim_en <= 1'b0;
                       fail   <= 1'b1;
                     end else begin
-                      state  <= S_B_QUENCH;
-                      q_code <= '0;
+                      state <= S_Q_COARSE;
                     end
                   end
                 endcase
@@ -362,23 +364,18 @@ module eggwake_cal (
             end
 
           // Step Q up slowly until the oscillation starts from rest
-          // The threshold is the code below the first one that starts.
+          // The threshold is the code below the first one that starts. The search never
+          // steps onto code 127, where the strong clamp would take over.
           S_Q_FINE:
             if (timer == TIMER_BITS'(Q_FINE_STEP - 1)) begin
               timer <= '0;
-              if (osc_fine_high) begin
+              if (osc_fine_high && q_code != 7'd0 && q_code != 7'(CODE_MAX)) begin
+                state       <= S_B_QUENCH;
                 q_threshold <= q_code - 1'b1;
-                if (q_code == 7'd0 || q_margin > 8'(CODE_MAX)) begin
-                  state  <= S_IDLE;
-                  q_code <= (q_code == 7'd0) ? 7'd0 : 7'(CODE_MAX);
-                  lim_en <= 1'b0;
-                  fail   <= 1'b1;
-                end else begin
-                  state  <= S_F_RECOVER;
-                  q_code <= q_margin[6:0];
-                end
-              end else if (q_code == 7'(CODE_MAX)) begin
+                q_code      <= '0;
+              end else if (osc_fine_high || q_code >= 7'(CODE_MAX - 1)) begin
                 state  <= S_IDLE;
+                q_code <= '0;
                 lim_en <= 1'b0;
                 fail   <= 1'b1;
               end else begin
@@ -386,28 +383,13 @@ module eggwake_cal (
               end
             end
 
-          // Wait for the oscillation to regrow just above the threshold
-          S_F_RECOVER:
-            if (osc_steady) begin
-              state  <= S_SETTLE;
-              timer  <= '0;
-              phase  <= P_FINE;
-              f_base <= f_fine_base;
-              f_step <= 7'(FINE_BELOW);
-              f_code <= f_fine_first;
-            end else if (timer == TIMER_BITS'(RECOVER_TIMEOUT - 1)) begin
-              state  <= S_IDLE;
-              lim_en <= 1'b0;
-              fail   <= 1'b1;
-            end
-
           // Stop the core before the back-off, and fail if it still oscillates
           S_B_QUENCH:
             if (timer == TIMER_BITS'(STOP_CYCLES - 1)) begin
               timer  <= '0;
               lim_en <= 1'b0;
-              if (osc_quenched) begin
-                state  <= S_BACKOFF;
+              if (osc_quenched && q_threshold >= {2'b00, backoff}) begin
+                state  <= S_APPLY;
                 q_code <= q_threshold - {2'b00, backoff};
               end else begin
                 state <= S_IDLE;
@@ -415,8 +397,17 @@ module eggwake_cal (
               end
             end
 
-          // Let the backed-off code settle before done
-          S_BACKOFF:
+          // Stop the core before the loaded codes
+          S_L_QUENCH:
+            if (timer == TIMER_BITS'(STOP_CYCLES - 1)) begin
+              state  <= S_APPLY;
+              timer  <= '0;
+              f_code <= f_load;
+              q_code <= q_load;
+            end
+
+          // Let the codes settle before done
+          S_APPLY:
             if (timer == TIMER_BITS'(DONE_WAIT - 1)) begin
               state <= S_IDLE;
               done  <= 1'b1;
@@ -442,8 +433,8 @@ module eggwake_cal (
     end
 
   // Strengthen the core's clamp while the oscillation runs at full Q
-  // It follows the code one cycle late, so the Q descent and every count below code 127
-  // see the receive-mode clamp, and the threshold found is the one that receive uses.
+  // It follows the code one cycle late, so the Q descent and search see the receive-mode
+  // clamp, and the threshold found is the one that receive uses.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) clamp_en <= 1'b0;
     else          clamp_en <= lim_en && q_code == 7'(CODE_MAX);

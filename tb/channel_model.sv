@@ -44,6 +44,11 @@ module channel_model (
   real hold_amplitude;
   int  stop_ignored_from;
   int  stops;
+  real stop_ns;
+  real ring_down_ns;
+  real rung_ns;
+  bit  ringing;
+  real tone_delay_ns;
   logic [6:0] last_q_code = 7'd0;
 
   real amplitude;
@@ -68,6 +73,9 @@ module channel_model (
     hold_amplitude      = 1.0e9;
     stop_ignored_from   = 0;
     stops               = 0;
+    ring_down_ns        = 0.0;
+    rung_ns             = 0.0;
+    ringing             = 1'b0;
     detected            = 1'b0;
     osc_det             = 1'b0;
   endtask
@@ -90,9 +98,44 @@ module channel_model (
     stop_ignored_from = from_stop;
   endtask
 
+  // Hold osc_det high for some time after each stop at code 0, then drop it
+  task automatic set_ring_down(input real hold_ns);
+    ring_down_ns = hold_ns;
+  endtask
+
+  // Delay the limiter's tone by a random part of its period
+  task automatic set_tone_phase(input integer seed);
+    integer draw;
+    draw          = seed;
+    tone_delay_ns = ($unsigned($random(draw)) % 1000) / F_NOMINAL_MHZ;
+  endtask
+
+  // Settled envelope squared at q_code 127, where the excess equals LIMIT_CODES A^2
+  function automatic real full_q_square(input real threshold);
+    return (127.0 - threshold + 0.5) / LIMIT_CODES;
+  endfunction
+
+  // Small-signal centre that puts the full-Q frequency at code on target_mhz
+  function automatic real centre_for(input real code, input real target_mhz,
+                                     input real threshold, input real shift);
+    return code - (target_mhz / (F_NOMINAL_MHZ * (1.0 + shift * full_q_square(threshold)))
+                   - 1.0) / F_STEP;
+  endfunction
+
+  // Limiter frequency at q_code 127 and some F code, with the present settings
+  function automatic real full_q_mhz(input real code);
+    return F_NOMINAL_MHZ * (1.0 + F_STEP * (code - f_centre_code))
+                         * (1.0 + large_signal_shift * full_q_square(q_threshold));
+  endfunction
+
   // Q codes above the small-signal threshold, half a code on
   function automatic real small_signal_excess();
     return real'(q_code) - q_threshold + 0.5;
+  endfunction
+
+  function automatic bit in_chatter_band();
+    return chatter_codes > 0.0 && small_signal_excess() < 0.0
+           && small_signal_excess() > -chatter_codes;
   endfunction
 
   function automatic real frequency_mhz();
@@ -101,17 +144,30 @@ module channel_model (
   endfunction
 
   initial begin
+    tone_delay_ns = 0.0;
     configure(64.0, 64.0, 0.0, 0.0, 1'b1, 1'b0);
     lim_clk = 1'b0;
   end
 
   // Integrate the envelope
   always #(STEP_NS) begin
-    if (q_code == 7'd0 && last_q_code != 7'd0) stops = stops + 1;
+    if (q_code == 7'd0 && last_q_code != 7'd0) begin
+      stops   = stops + 1;
+      stop_ns = $realtime;
+      ringing = ring_down_ns > 0.0 && detected;
+    end
     last_q_code = q_code;
+    if (ringing && q_code != 7'd0) begin
+      ringing = 1'b0;
+    end else if (ringing && $realtime - stop_ns >= ring_down_ns) begin
+      ringing   = 1'b0;
+      rung_ns   = $realtime - stop_ns;
+      amplitude = NOISE_FLOOR;
+    end
     if (!oscillation_enabled || $realtime - restart_ns < bias_ready_ns) begin
       amplitude = NOISE_FLOOR;
-    end else if (stop_ignored_from == 0 || stops < stop_ignored_from || q_code != 7'd0) begin
+    end else if (!ringing &&
+                 (stop_ignored_from == 0 || stops < stop_ignored_from || q_code != 7'd0)) begin
       excess    = small_signal_excess();
       if (amplitude > hold_amplitude) excess = excess + hold_codes;
       amplitude = amplitude + STEP_NS / GROWTH_NS * amplitude
@@ -122,12 +178,13 @@ module channel_model (
     // Slice with hysteresis
     if (amplitude > DETECT_ON)       detected = 1'b1;
     else if (amplitude < DETECT_OFF) detected = 1'b0;
-    osc_det = detected | chatter_high;
+    // Drop a noise trip as soon as the code leaves the band, as a stop at code 0 does
+    osc_det = detected | (chatter_high & in_chatter_band());
   end
 
   // Draw the noise's slicer trips
   always #(chatter_ns) begin
-    if (chatter_codes > 0.0 && small_signal_excess() < 0.0 && small_signal_excess() > -chatter_codes)
+    if (in_chatter_band())
       chatter_high = ($unsigned($random(chatter_seed)) % 100) < CHATTER_PCT;
     else
       chatter_high = 1'b0;
@@ -135,7 +192,8 @@ module channel_model (
 
   // Toggle the limiter at the oscillation frequency
   always begin
-    #(500.0 / frequency_mhz());
+    #(500.0 / frequency_mhz() + tone_delay_ns);
+    tone_delay_ns = 0.0;
     if (lim_en && !limiter_stalled && amplitude > LIMITER_MIN) lim_clk = ~lim_clk;
   end
 
