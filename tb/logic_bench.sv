@@ -157,17 +157,17 @@ module logic_bench;
 
   // Check a calibration that must fail, with the core left at rest
   task automatic check_fail(input string name, input int elapsed);
-    int moved;
+    int awake;
     $display("  %-24s done %0d fail %0d f_code %3d q_code %3d cycles %0d",
              name, done, fail, f_code, q_code, elapsed);
     check({name, " fail"}, fail === 1'b1 && done === 1'b0);
     check({name, " lim_en off"}, lim_en === 1'b0);
-    moved = 0;
+    awake = 0;
     repeat (16) begin
-      if (q_code !== 7'd0) moved = moved + 1;
+      if (q_code !== 7'd0) awake = awake + 1;
       tick();
     end
-    check({name, " q_code 0"}, moved == 0);
+    check({name, " q_code 0"}, awake == 0);
     check_outputs(name);
   endtask
 
@@ -188,7 +188,7 @@ module logic_bench;
   endtask
 
   // Check that the kept code is the one whose full-Q frequency is nearer the target
-  // Within one count of the fine target of the midpoint, either code may be kept.
+  // Either code may be kept when the midpoint lies within one count of the target.
   task automatic check_tone(input string name, input real f_target, input int elapsed);
     int  low;
     real low_error, high_error, middle_error;
