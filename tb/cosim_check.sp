@@ -4,8 +4,8 @@
 vddd vhigh 0 {vddd}
 vclk clk_ref_a 0 pulse(0 {vddd} 0 1n 1n 61.5n 125n)
 vrst rst_n_a 0 pwl(0 0 0.5u 0 0.501u {vddd})
-vload load_a 0 pwl(0 {vddd} 4u {vddd} 4.001u 0)
-vstart start_a 0 pwl(0 0 5u 0 5.001u {vddd})
+vload load_a 0 pwl(0 {vddd} 16u {vddd} 16.001u 0)
+vstart start_a 0 pwl(0 0 17u 0 17.001u {vddd})
 vosc osc_det_a 0 pulse(0 {vddd} 0.2u 1n 1n 0.5u 1u)
 vlim lim_clk_a 0 0
 
@@ -45,26 +45,31 @@ bq q_code 0 v = (64*v(q6_a) + 32*v(q5_a) + 16*v(q4_a) + 8*v(q3_a) + 4*v(q2_a) + 
 
 .control
 set num_threads=1
-tran 5n 8u
+tran 5n 20u
 
-* Loaded codes, then a calibration started by start
-meas tran f_loaded find v(f_code) at=3.5u
-meas tran q_loaded find v(q_code) at=3.5u
-meas tran done_loaded find v(done_a) at=3.5u
-meas tran f_complement find v(fn6_a) at=3.5u
-meas tran data_before_done max v(data_a) from=0 to=0.9u
-meas tran data_after_done max v(data_a) from=2u to=3.5u
-meas tran f_calibrating find v(f_code) at=7.5u
-meas tran q_calibrating find v(q_code) at=7.5u
-meas tran lim_en_calibrating find v(lim_en_a) at=7.5u
-meas tran lim_en_n_calibrating find v(lim_en_n_a) at=7.5u
-meas tran done_calibrating find v(done_a) at=7.5u
-meas tran data_calibrating max v(data_a) from=6u to=8u
+* Core at rest in reset and in the load's stop, loaded codes, then a calibration started by start
+* The load from reset stops the core for STOP_CYCLES and raises done DONE_WAIT cycles after the
+* codes, about 13 us in.
+meas tran q_reset find v(q_code) at=0.3u
+meas tran q_stopped find v(q_code) at=5u
+meas tran f_loaded find v(f_code) at=15u
+meas tran q_loaded find v(q_code) at=15u
+meas tran done_loaded find v(done_a) at=15u
+meas tran f_complement find v(fn6_a) at=15u
+meas tran data_before_done max v(data_a) from=0 to=9u
+meas tran data_after_done max v(data_a) from=14u to=15.5u
+meas tran f_calibrating find v(f_code) at=19.5u
+meas tran q_calibrating find v(q_code) at=19.5u
+meas tran lim_en_calibrating find v(lim_en_a) at=19.5u
+meas tran lim_en_n_calibrating find v(lim_en_n_a) at=19.5u
+meas tran done_calibrating find v(done_a) at=19.5u
+meas tran data_calibrating max v(data_a) from=18u to=20u
 
 * Count the results that differ from the expected ones
 meas tran supply find v(vhigh) at=1u
 let half = supply / 2
-let errors = (abs(f_loaded - 83) gt 0.5) + (abs(q_loaded - 44) gt 0.5) + (done_loaded lt half)
+let errors = (abs(q_reset) gt 0.5) + (abs(q_stopped) gt 0.5)
+let errors = errors + (abs(f_loaded - 83) gt 0.5) + (abs(q_loaded - 44) gt 0.5) + (done_loaded lt half)
 let errors = errors + (f_complement gt half) + (data_before_done gt half) + (data_after_done lt half)
 let errors = errors + (abs(f_calibrating - 64) gt 0.5) + (abs(q_calibrating - 127) gt 0.5)
 let errors = errors + (lim_en_calibrating lt half) + (lim_en_n_calibrating gt half)
