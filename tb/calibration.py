@@ -178,17 +178,22 @@ def full_q_transient(run, noise):
         "wrdata osc_tran.txt out"])
     run.ngspice("osc_tran", benchlib.slice_deck(
         run, OSC_F_CODE, 127, stimulus, control, clamp=benchlib.clamp_step_source(run.vdd, RELEASE_AT)))
-    data = np.loadtxt(run.folder / "osc_tran.txt")
+    return oscillation_windows(run.folder / "osc_tran.txt", (STRONG_WINDOW, RECEIVE_WINDOW))
+
+
+def oscillation_windows(path, windows):
+    """(amplitude, frequency from the zero crossings) of a transient record in each window."""
+    data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2:
-        raise benchlib.BenchError("osc_tran.txt is not a transient record")
+        raise benchlib.BenchError(f"{path.name} is not a transient record")
     t, out = data[:, 0], data[:, 1]
     found = []
-    for start, stop in (STRONG_WINDOW, RECEIVE_WINDOW):
+    for start, stop in windows:
         edges = measure.edge_times(t, out, 0.0)
         edges = edges[(edges >= start) & (edges < stop)]
         if edges.size < 8:
             raise benchlib.BenchError(f"only {edges.size} zero crossings from {start * 1e6:.2f} "
-                                      f"to {stop * 1e6:.2f} us at full Q")
+                                      f"to {stop * 1e6:.2f} us at full Q in {path.name}")
         frequency = (edges.size - 1) / (2 * (edges[-1] - edges[0]))
         found.append((measure.amplitude(t, out, start, stop), frequency))
     return found
@@ -211,6 +216,55 @@ def model_deck(run, card, body, control):
         + " lim_en clamp_en lim_clk osc_det outp outn vddd 0 channel",
         body,
         ".control", "pre_osdi eggwake_channel.osdi", "set num_threads=1", control, ".endc", ".end", ""])
+
+
+def code_lines(run, f_code, q_code):
+    """The logic's code lines at fixed codes, driven through 2 kohm as its cells drive them."""
+    lines = []
+    for name, code in (("f", f_code), ("q", q_code)):
+        for k, bit in enumerate(benchlib.bits(code)):
+            lines.append(f"V{name}{k}s {name}{k}s 0 {run.vddd * bit:g}")
+            lines.append(f"R{name}{k} {name}{k}s {name}{k} 2k")
+    return lines
+
+
+def model_full_q(run, card, tag):
+    """Amplitude and counted frequency of the model's oscillation at the count condition."""
+    lines = code_lines(run, OSC_F_CODE, 127) + [
+        f"Vsp srcp 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} 0.5m)",
+        f"Vsn srcn 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} -0.5m)",
+        f"Vlim lim_en 0 {run.vddd:g}", f"Vclamp clamp_en 0 {run.vddd:g}",
+        "Clim lim_clk 0 5f", "Cosc osc_det 0 5f"]
+    control = "\n".join([f"tran {CAL_STEP} {STRONG_WINDOW[1]:g} 0 {CAL_STEP}",
+                          "let out = v(outp) - v(outn)", f"wrdata {tag}.txt out"])
+    run.ngspice(tag, model_deck(run, card, "\n".join(lines), control))
+    return oscillation_windows(run.folder / f"{tag}.txt", (STRONG_WINDOW,))[0]
+
+
+# The full-Q oscillation is far from sinusoidal (damping near -0.55 at q_code 127), so the
+# describing-function limit and the kappa term alone miss its amplitude and frequency by a few
+# percent. Both are corrected on short model runs until the model matches the transistors.
+COUNT_FIT_RUNS = 6
+COUNT_FIT_FREQUENCY = 2e-4
+COUNT_FIT_AMPLITUDE = 0.01
+
+
+def fit_count_condition(run, parameters, amplitude, frequency):
+    """vlim_cal and kappa that give the transistors' amplitude and count under the strong clamp."""
+    for attempt in range(COUNT_FIT_RUNS):
+        card = fit.model_card("channel", parameters)
+        model_amplitude, model_frequency = model_full_q(run, card, f"model_full_q_{attempt}")
+        benchlib.progress(f"model at the count condition: {model_amplitude * 1e3:.1f} mV at "
+                          f"{model_frequency / 1e6:.4f} MHz, against {amplitude * 1e3:.1f} mV at "
+                          f"{frequency / 1e6:.4f} MHz")
+        if (abs(model_frequency / frequency - 1) < COUNT_FIT_FREQUENCY
+                and abs(model_amplitude / amplitude - 1) < COUNT_FIT_AMPLITUDE):
+            return model_amplitude, model_frequency
+        parameters["vlim_cal"] *= amplitude / model_amplitude
+        pull = (1 + parameters["kappa"] * amplitude ** 2) * frequency / model_frequency
+        parameters["kappa"] = (pull - 1) / amplitude ** 2
+    raise benchlib.BenchError(f"the model's full-Q oscillation did not meet the transistors' "
+                              f"within {COUNT_FIT_RUNS} runs")
 
 
 def carrier_sources(noise, level_db, frequency):
@@ -253,11 +307,7 @@ def model_calibration(run, card, noise):
 
 def model_ac(run, card, f_code, q_code):
     """The model's own .ac at fixed codes, the logic's lines driven as its cells drive them."""
-    lines = ["Vsp srcp 0 dc 0 ac 0.5", "Vsn srcn 0 dc 0 ac -0.5"]
-    for name, code in (("f", f_code), ("q", q_code)):
-        for k, bit in enumerate(benchlib.bits(code)):
-            lines.append(f"V{name}{k}s {name}{k}s 0 {run.vddd * bit:g}")
-            lines.append(f"R{name}{k} {name}{k}s {name}{k} 2k")
+    lines = ["Vsp srcp 0 dc 0 ac 0.5", "Vsn srcn 0 dc 0 ac -0.5"] + code_lines(run, f_code, q_code)
     lines += ["Vlim lim_en 0 0", "Vclamp clamp_en 0 0", "Clim lim_clk 0 5f", "Cosc osc_det 0 5f"]
     control = "\n".join(["ac lin 4001 5meg 60meg", "let h = v(outp) - v(outn)",
                          "wrdata model_ac.txt h"])
@@ -310,6 +360,7 @@ def body(run):
     benchlib.progress(f"full Q at F {OSC_F_CODE}: {strong_amplitude * 1e3:.0f} mV at "
                       f"{strong_f / 1e6:.3f} MHz (strong clamp), {receive_amplitude * 1e3:.0f} mV at "
                       f"{receive_f / 1e6:.3f} MHz (receive clamp), .ac {f0_full / 1e6:.3f} MHz")
+    count_amplitude, count_frequency = fit_count_condition(run, parameters, strong_amplitude, strong_f)
     card = fit.model_card("channel", parameters)
     (run.folder / "model_card.sp").write_text(card + "\n")
 
@@ -339,6 +390,8 @@ def body(run):
     benchlib.figure("full_q_receive_mv", receive_amplitude * 1e3)
     benchlib.figure("full_q_shift_pct", 100 * shifts[0])
     benchlib.figure("full_q_receive_shift_pct", 100 * shifts[1])
+    benchlib.figure("model_full_q_mv", count_amplitude * 1e3)
+    benchlib.figure("model_full_q_mhz", count_frequency / 1e6)
     benchlib.figure("cal_level_mv", parameters["cal_level"] * 1e3)
     benchlib.figure("stage_swing_v", parameters["stage_swing"])
     benchlib.figure("squarer_nut_mv", parameters["squarer_nut"] * 1e3)
