@@ -294,3 +294,74 @@ def hold_after_step(t, v, at, early, late, noise_rms):
     if second > DECAY_ABOVE_NOISE * noise_rms:
         decay = float(np.log(first / second) / (late[0] - early[0]))
     return first, second, held, decay, running
+
+
+def _window(t, start, stop):
+    if not stop > start:
+        raise MeasureError("window must have positive length")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("times must rise")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("window lies outside the record")
+
+
+def last_fall(t, v, level, start, stop):
+    """Time from start until v falls through level for the last time before stop.
+
+    v must be above level at start and below it at stop, so a rising edge, or a signal that
+    stays on one side, fails.
+    """
+    t, v = _arrays(t, v)
+    _window(t, start, stop)
+    if np.interp(start, t, v) <= level:
+        raise MeasureError("the signal is not above the level at the window's start")
+    if np.interp(stop, t, v) > level:
+        raise MeasureError("the signal is still above the level at the window's end")
+    falls = edge_times(t, v, level, "fall")
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if falls.size == 0:
+        raise MeasureError("no falling edge inside the window")
+    return float(falls[-1] - start)
+
+
+def settle_time(t, v, centre, band, start, stop):
+    """Time from start until v leaves centre +/- band for the last time before stop.
+
+    It is 0 where v stays inside the band over the whole window, and v must lie inside the
+    band at stop.
+    """
+    t, v = _arrays(t, v)
+    _window(t, start, stop)
+    if not (np.isfinite(centre) and np.isfinite(band)) or band <= 0:
+        raise MeasureError("the band must be positive and finite")
+    if abs(np.interp(stop, t, v) - centre) > band:
+        raise MeasureError("the signal has not settled inside the band by the window's end")
+    inside = np.nonzero((t >= start) & (t <= stop))[0]
+    outside = inside[np.abs(v[inside] - centre) > band]
+    if outside.size == 0:
+        return 0.0
+
+    # interpolate the last exit onto the band's edge
+    k = int(outside[-1])
+    edge = centre + band * np.sign(v[k] - centre)
+    return float(_crossing(t[k], t[k + 1], v[k], v[k + 1], edge) - start)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over a window, by the trapezoid rule on the record's own steps."""
+    t, v = _arrays(t, v)
+    _window(t, start, stop)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def wait_margin(wait, measured, floor):
+    """Ratio of a wait to the time it must cover, that time taken as at least floor."""
+    values = np.array([wait, measured, floor], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a time is nan or inf")
+    if wait <= 0 or floor <= 0 or measured < 0:
+        raise MeasureError("the wait and floor must be positive and the time not negative")
+    return float(wait / max(measured, floor))
