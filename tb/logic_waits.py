@@ -158,7 +158,7 @@ def body(run):
         raise benchlib.BenchError("waits.txt is not a transient record")
     t, detector, osc_det, out = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
-    # oscillation at the first code that starts, just before the stop
+    # read the oscillation before the stop and osc_det's last fall after it
     running = measure.amplitude(t, out, STOP_AT - 0.5e-6, STOP_AT)
     try:
         stop = measure.last_fall(t, osc_det, run.vddd / 2, STOP_AT, BACKOFF_AT)
@@ -168,7 +168,7 @@ def body(run):
     benchlib.progress(f"stop: {running * 1e3:.0f} mV at Q code {threshold + 1}, osc_det low "
                       f"{stop * 1e6:.3f} us after q_code 0")
 
-    # rest before the burst and the settled burst
+    # read the rest before the burst and the settled burst
     rest = measure.window_mean(t, detector, BURST_AT - READ_WINDOW, BURST_AT)
     settled = measure.window_mean(t, detector, END - READ_WINDOW, END)
     earlier = measure.window_mean(t, detector, END - 2 * READ_WINDOW, END - READ_WINDOW)
@@ -179,7 +179,7 @@ def body(run):
         raise benchlib.BenchError(f"the weak burst's envelope has not settled: {earlier * 1e3:.2f} "
                                   f"then {settled * 1e3:.2f} mV")
 
-    # settling after the back-off and after the load
+    # time the settling after the back-off and after the load
     band = SETTLE_BAND * swing
     backoff = measure.settle_time(t, detector, rest, band, BACKOFF_AT, RESET_AT)
     load = measure.settle_time(t, detector, rest, band, LOAD_AT, BURST_AT)
