@@ -152,7 +152,9 @@ def body(run):
     amplitude = np.sqrt(2) * noise["output_rms"] * 10 ** (WEAK_MARGIN_DB / 20) / noise["gain"]
     benchlib.progress(f"weak burst: {amplitude * 1e6:.1f} uV peak differential at the mixer")
 
+    before = benchlib.cpu_seconds()
     run.ngspice("waits", deck(run, found, amplitude))
+    benchlib.progress(f"transient: {benchlib.cpu_seconds() - before:.0f} CPU s")
     data = np.loadtxt(run.folder / "waits.txt")
     if data.ndim != 2 or data.shape[1] < 6:
         raise benchlib.BenchError("waits.txt is not a transient record")
