@@ -46,7 +46,7 @@ module eggwake_cal (
   localparam int Q_COARSE_LOOK   = 8;
   localparam int Q_FINE_STEP     = 128;
   localparam int Q_FINE_LOOK     = 64;
-  localparam int STOP_CYCLES     = 64;
+  localparam int STOP_CYCLES     = 40;
   localparam int STOP_LOOK       = 8;
   localparam int DONE_WAIT       = 32;
   // Timer and run counters hold the waits above up to 256 cycles

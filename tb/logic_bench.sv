@@ -7,8 +7,9 @@ module logic_bench;
   localparam real CLOCK_NS     = 125.0;
   localparam int  CYCLE_LIMIT  = 20000;
   localparam int  HOLD_CYCLES  = 2000;
-  // Longest stop expected on transistors, from q_code 0 to osc_det low
-  localparam real RING_DOWN_NS = 2400.0;
+  // Longest stop measured on transistors, from q_code 0 to osc_det low (logic_waits bench,
+  // slow corner, the mismatch seed with the lowest Q threshold: 1.293 us)
+  localparam real RING_DOWN_NS = 1300.0;
 
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b0;

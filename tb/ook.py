@@ -16,7 +16,7 @@ SAMPLE_OFFSET = 2.5e-6
 # (2 + 4 + STOP_CYCLES + DONE_WAIT) reference cycles after the release; the first burst
 # comes at least QUIET_MIN after done, so that data can be watched low with no burst
 RESET_AT = 0.2e-6
-START = 17e-6
+START = 13e-6
 QUIET_MIN = 3e-6
 WEAK_MARGIN_DB = 15
 STRONG_MARGIN_DB = 6
