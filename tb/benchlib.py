@@ -2,8 +2,10 @@
 import os
 import re
 import resource
+import selectors
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -87,6 +89,24 @@ class Run:
             reason = bad.group(0) if bad else f"exit {result.returncode}"
             raise BenchError(f"ngspice run {tag} failed ({reason}); see {self.folder / (tag + '.log')}")
         return log
+
+
+def printed_values(log, names):
+    """Values that ngspice's print command wrote as "name = value", each exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} is printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable value: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the log lacks {', '.join(missing)}")
+    return found
 
 
 def cpu_seconds():
@@ -202,69 +222,369 @@ def slice_deck(run, f_code, q_code, stimulus, control, q_sources=None, clamp=Non
 
 AC_STIMULUS = "Vsp srcp 0 dc 0 ac 0.5\nVsn srcn 0 dc 0 ac -0.5"
 
+# ngspice sessions in pipe mode
+NGSPICE = "ngspice"
+SESSION_TIMEOUT = 1800
+SESSION_LINES = 20000
+SESSION_RUNS = 2000
+
+
+class AcSession:
+    """One ngspice process that parses the slice once and then runs .ac at any codes.
+
+    Every .ac finds its operating point from the same start, whatever ran before it, so a
+    response is kept and reused (at tt the responses matched those of separate batch runs bit
+    for bit).
+    """
+
+    def __init__(self, run, tag, deck, key=None):
+        self.folder, self.tag, self.vdd, self.key = run.folder, tag, run.vdd, key
+        self.runs, self.batches, self.responses = 0, 0, {}
+        self.pending = b""
+        self.log_path = self.folder / f"{tag}.log"
+        (self.folder / f"{tag}.sp").write_text(deck)
+        self.log = self.log_path.open("w")
+        self.process = subprocess.Popen([NGSPICE, "-p", f"{tag}.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        # wait until the deck is read and its .control section has run
+        self.batch([])
+
+    def fail(self, reason):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+        _SESSIONS.pop(self.key, None)
+        raise BenchError(f"ngspice session {self.tag} failed ({reason}); see {self.log_path}")
+
+    def read_until(self, marker):
+        """Output lines up to the marker, each logged as it comes."""
+        deadline = time.monotonic() + SESSION_TIMEOUT
+        count = 0
+        lines = []
+        with selectors.DefaultSelector() as selector:
+            selector.register(self.process.stdout, selectors.EVENT_READ)
+            while True:
+                while b"\n" in self.pending:
+                    raw, self.pending = self.pending.split(b"\n", 1)
+                    line = raw.decode(errors="replace")
+                    if line.strip() == marker:
+                        return "".join(lines)
+                    self.log.write(line + "\n")
+                    lines.append(line + "\n")
+                    count += 1
+                    if count > SESSION_LINES:
+                        self.fail(f"more than {SESSION_LINES} lines for one batch")
+                left = deadline - time.monotonic()
+                if left <= 0 or not selector.select(left):
+                    self.fail(f"no answer within {SESSION_TIMEOUT} s")
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    self.fail(f"ngspice exited with {self.process.wait()}")
+                self.pending += chunk
+
+    def batch(self, commands):
+        """Send commands and return their output, which must show no failure."""
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        try:
+            self.process.stdin.write(("\n".join(commands + [f"echo {marker}"]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail(f"ngspice exited with {self.process.wait()}")
+        output = self.read_until(marker)
+        self.log.flush()
+        bad = FAILURE.search(output)
+        if bad:
+            self.fail(bad.group(0))
+        return output
+
+    def response(self, f_code, q_code, tag, f_low, f_high, points, scale):
+        """Differential response (freq, real, imaginary) at one pair of codes."""
+        key = (f_code, q_code, f_low, f_high, points, scale)
+        if key in self.responses:
+            return self.responses[key]
+        if self.runs >= SESSION_RUNS:
+            self.fail(f"more than {SESSION_RUNS} .ac runs")
+        name = f"{self.tag}_{self.runs}.txt"
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        self.log.write(f"* {tag}: F code {f_code}, Q code {q_code} into {name}\n")
+        self.runs += 1
+        self.batch([code_alters("f", f_code, self.vdd), code_alters("q", q_code, self.vdd),
+                    f"ac {scale} {points} {f_low:g} {f_high:g}", "let h = v(outp) - v(outn)",
+                    f"wrdata {name} h", "destroy all"])
+        if not path.exists():
+            self.fail(f"{name} was not written")
+        data = np.loadtxt(path)
+        if data.ndim != 2 or data.shape[1] < 3 or scale == "lin" and data.shape[0] != points:
+            raise BenchError(f"{name} is not an ac record")
+        self.responses[key] = (data[:, 0], data[:, 1], data[:, 2])
+        return self.responses[key]
+
+    def close(self):
+        """Quit ngspice and check its last words."""
+        try:
+            rest, _ = self.process.communicate(b"quit\n", timeout=SESSION_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            self.fail(f"no exit within {SESSION_TIMEOUT} s of quit")
+        text = (self.pending + rest).decode(errors="replace")
+        self.log.write(text)
+        self.log.close()
+        _SESSIONS.pop(self.key, None)
+        bad = FAILURE.search(text)
+        if self.process.returncode != 0 or bad:
+            reason = bad.group(0) if bad else f"exit {self.process.returncode}"
+            raise BenchError(f"ngspice session {self.tag} failed ({reason}); see {self.log_path}")
+
+
+_SESSIONS = {}
+_OPENED = {}
+
+
+def ac_session(run, clamp=None, options=None):
+    """The open session for the slice with this clamp source and these options, or a new one."""
+    deck = slice_deck(run, 0, 0, AC_STIMULUS, "", clamp=clamp)
+    if options:
+        deck = deck.replace(".control", f".option {options}\n.control", 1)
+    key = (str(run.folder), deck)
+    if key not in _SESSIONS:
+        count = _OPENED.get(key[0], 0)
+        _OPENED[key[0]] = count + 1
+        tag = "slice_ac" if count == 0 else f"slice_ac_{count + 1}"
+        _SESSIONS[key] = AcSession(run, tag, deck, key)
+    return _SESSIONS[key]
+
+
+def close_sessions():
+    """Quit every open session; the first failure is raised after all have ended."""
+    failure = None
+    for session in list(_SESSIONS.values()):
+        try:
+            session.close()
+        except BenchError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+
+
+def kill_sessions():
+    for session in list(_SESSIONS.values()):
+        session.process.kill()
+        session.process.wait()
+        session.log.close()
+    _SESSIONS.clear()
+
+
+def ac_runs():
+    """.ac runs made so far in every open session."""
+    return sum(session.runs for session in _SESSIONS.values())
+
 
 def ac_responses(run, tag, codes, f_low=5e6, f_high=50e6, points=1800, clamp=None, scale="lin"):
     """Differential response of the filter at each (f_code, q_code)."""
-    control = []
-    for index, (f_code, q_code) in enumerate(codes):
-        control += [code_alters("f", f_code, run.vdd), code_alters("q", q_code, run.vdd),
-                    f"ac {scale} {points} {f_low:g} {f_high:g}",
-                    "let h = v(outp) - v(outn)",
-                    f"wrdata {tag}_{index}.txt h", "destroy all"]
-    run.ngspice(tag, slice_deck(run, codes[0][0], codes[0][1], AC_STIMULUS, "\n".join(control),
-                                clamp=clamp))
-    responses = []
-    for index in range(len(codes)):
-        data = np.loadtxt(run.folder / f"{tag}_{index}.txt")
-        if data.ndim != 2 or data.shape[1] < 3:
-            raise BenchError(f"{tag}_{index}.txt is not an ac record")
-        responses.append((data[:, 0], data[:, 1], data[:, 2]))
-    return responses
+    session = ac_session(run, clamp)
+    return [session.response(f_code, q_code, tag, f_low, f_high, points, scale)
+            for f_code, q_code in codes]
+
+
+def peak_or_none(response):
+    freq, real, imaginary = response
+    try:
+        return measure.ac_peak(freq, np.hypot(real, imaginary))
+    except measure.MeasureError:
+        return None
 
 
 def peaks(run, tag, codes, **sweep):
-    out = []
-    for freq, real, imaginary in ac_responses(run, tag, codes, **sweep):
-        try:
-            out.append(measure.ac_peak(freq, np.hypot(real, imaginary)))
-        except measure.MeasureError:
-            out.append(None)
-    return out
+    return [peak_or_none(response) for response in ac_responses(run, tag, codes, **sweep)]
 
 
 def unstable(run, tag, codes, **sweep):
     return [measure.pole_unstable(*response) for response in ac_responses(run, tag, codes, **sweep)]
 
 
+# Searches over codes
+#
+# A search runs .ac only at the codes it needs and returns what the search over every code of
+# its list would return, provided that the measured value is monotonic in the code over the
+# whole list. It checks that assumption on every code that it does run and falls back to the
+# whole list, or fails, where a code contradicts it. A code that it skips cannot be checked:
+# a skipped code whose value breaks the order, or (in the F and Q searches) one with no peak,
+# would have changed the whole list's answer or made it fail.
+
+
+class Unordered(Exception):
+    pass
+
+
+def lower_bound(count, key, target, start=0):
+    """First index whose key reaches the target, count if none does, for keys that never fall.
+
+    The search gallops out from start, doubling its step, and then halves the bracket.
+    """
+    start = min(max(start, 0), count - 1)
+    if key(start) >= target:
+        high, step = start, 1
+        while True:
+            low = high - step
+            if low <= 0:
+                if key(0) >= target:
+                    return 0
+                low = 0
+                break
+            if key(low) < target:
+                break
+            high, step = low, 2 * step
+    else:
+        low, step = start, 1
+        while True:
+            high = low + step
+            if high >= count - 1:
+                if key(count - 1) < target:
+                    return count
+                high = count - 1
+                break
+            if key(high) >= target:
+                break
+            low, step = high, 2 * step
+    while high - low > 1:
+        middle = (low + high) // 2
+        if key(middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+class Ordered:
+    """Keys of the evaluated indices, checked to rise with the index as each one comes in."""
+
+    def __init__(self, evaluate, strict):
+        self.evaluate, self.strict, self.keys = evaluate, strict, {}
+
+    def __call__(self, index):
+        if index not in self.keys:
+            key = self.evaluate(index)
+            self.keys[index] = key
+            ordered = [self.keys[k] for k in sorted(self.keys)]
+            for low, high in zip(ordered, ordered[1:]):
+                if low > high or self.strict and low == high and low != np.inf:
+                    raise Unordered
+        return self.keys[index]
+
+
+def first_flagged(count, flagged, start=0):
+    """Lowest index whose flag is set, where the flags change once along the list; None if none is."""
+    try:
+        found = lower_bound(count, Ordered(lambda index: int(bool(flagged(index))), False), 1, start)
+    except Unordered:
+        raise measure.MeasureError("stability flags do not change once with the code") from None
+    return None if found == count else found
+
+
+def nearest_index(count, value, target, start=0, rising=None):
+    """Index whose value lies nearest the target, lower index on a tie; None if none has a value.
+
+    Values must rise or fall strictly along the list. With rising=None the direction is read
+    from start and its neighbour, and a missing value (None) or one out of order makes every
+    index be evaluated and compared. With rising=True a missing value stands for one above
+    every other, so missing values may only follow the others; one out of order raises
+    Unordered.
+    """
+    values = {}
+
+    def value_at(index):
+        if index not in values:
+            values[index] = value(index)
+        return values[index]
+
+    def every_index():
+        every = [value_at(index) for index in range(count)]
+        if all(v is None for v in every):
+            return None
+        return measure.nearest_code(list(range(count)), every, target)
+
+    start = min(max(start, 0), count - 1)
+    if rising is None:
+        if count < 2:
+            return every_index()
+        neighbour = start + 1 if start + 1 < count else start - 1
+        first, second = value_at(start), value_at(neighbour)
+        if first is None or second is None or first == second:
+            return every_index()
+        sign = 1 if (second - first) * (neighbour - start) > 0 else -1
+    else:
+        sign = 1
+
+    def key(index):
+        found = value_at(index)
+        if found is None:
+            if rising is None:
+                raise Unordered
+            return np.inf
+        return sign * found
+
+    try:
+        found = lower_bound(count, Ordered(key, True), sign * target, start)
+    except Unordered:
+        if rising is None:
+            return every_index()
+        raise
+    scored = [(abs(values[index] - target), index) for index in (found - 1, found)
+              if 0 <= index < count and values.get(index) is not None]
+    return min(scored)[1] if scored else None
+
+
+# The Q threshold lies between codes 19 and 48 at every corner and mismatch seed run so far,
+# so its coarse search starts at 40.
+Q_THRESHOLD_START = 40
+
+
 def nearest_f_code(run, q_code, candidates, tag):
-    found = peaks(run, tag, [(f, q_code) for f in candidates])
-    best = measure.nearest_code(candidates, [p[0] if p else None for p in found], TARGET_HZ)
-    return best, found[candidates.index(best)]
+    """Candidate F code whose .ac peak lies nearest 20 MHz, and that peak (f0, Q, gain).
+
+    The peak moves monotonically with the F code, in either direction, at every Q code.
+    """
+    found = {}
+
+    def frequency(index):
+        found[index] = peak_or_none(ac_responses(run, tag, [(candidates[index], q_code)])[0])
+        return found[index][0] if found[index] else None
+
+    best = nearest_index(len(candidates), frequency, TARGET_HZ, start=len(candidates) // 2)
+    if best is None:
+        raise measure.MeasureError("no code has a frequency")
+    return candidates[best], found[best]
 
 
 def q_threshold(run, f_code, tag, above=None, clamp=None):
     """Lowest Q code whose .ac poles lie in the right half-plane, as the Q descent finds it.
 
     A core that does not oscillate at q_code 127 fails, unless the caller gives a value to
-    stand for "above the range".
+    stand for "above the range". The poles must move right once as the code rises, as
+    measure.first_unstable requires of the whole list.
     """
+    def flagged(codes, index):
+        return unstable(run, tag, [(f_code, codes[index])], clamp=clamp)[0]
+
     coarse_codes = list(range(0, 128, 8)) + [127]
-    coarse = unstable(run, f"{tag}_coarse", [(f_code, q) for q in coarse_codes], clamp=clamp)
-    first = measure.first_unstable(coarse_codes, coarse)
+    first = first_flagged(len(coarse_codes), lambda index: flagged(coarse_codes, index),
+                          start=coarse_codes.index(Q_THRESHOLD_START))
     if first is None:
         if above is not None:
             return above
         raise BenchError(f"the core does not oscillate at q_code 127 with F code {f_code}")
     if first == 0:
         return 0
-    below = coarse_codes[coarse_codes.index(first) - 1]
-    fine_codes = list(range(below + 1, first))
-    fine = unstable(run, f"{tag}_fine", [(f_code, q) for q in fine_codes], clamp=clamp)
-    return measure.first_unstable(fine_codes + [first], fine + [True])
+    fine_codes = list(range(coarse_codes[first - 1] + 1, coarse_codes[first] + 1))
+    return fine_codes[first_flagged(len(fine_codes), lambda index: flagged(fine_codes, index),
+                                    start=len(fine_codes) // 2)]
 
 
 def trim(run, backoff=BACKOFF):
     """F code nearest 20 MHz and the backed-off Q code, found by .ac as the logic would."""
+    runs = ac_runs()
     progress("trim: coarse F search")
     coarse, _ = nearest_f_code(run, 0, list(range(0, 128, 8)), "trim_f_coarse")
     fine_codes = list(range(max(0, coarse - 8), min(127, coarse + 8) + 1, 2))
@@ -279,6 +599,7 @@ def trim(run, backoff=BACKOFF):
     f_code, (f0, q, gain) = nearest_f_code(run, q_code, near, "trim_f_final")
     progress(f"trim: f_code {f_code}, q threshold {threshold}, q_code {q_code}, "
              f"f0 {f0 / 1e6:.3f} MHz, Q {q:.1f}")
+    progress(f"trim: {ac_runs() - runs} .ac runs")
     return dict(f_code=f_code, q_code=q_code, threshold=threshold, f0=f0, q=q, gain=gain)
 
 
@@ -293,9 +614,12 @@ def main(body):
     try:
         run = Run()
         body(run)
+        close_sessions()
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    finally:
+        kill_sessions()
     figure("cpu_s", cpu_seconds())
 
 
@@ -319,28 +643,50 @@ def ac_q(run, tag, f_code, q_codes):
     return found
 
 
+def window_nearest(run, f_code, codes, start, target, tag):
+    """Index of the window's code whose .ac Q lies nearest the target, and the peaks found.
+
+    Below the threshold Q rises with the code, and from the threshold up no code has a stable
+    peak. A window whose codes contradict that is run whole, as the search over every code.
+    """
+    found = {}
+
+    def q_of(index):
+        found[index] = ac_q(run, tag, f_code, [codes[index]])[0]
+        return found[index][1] if found[index] else None
+
+    try:
+        return nearest_index(len(codes), q_of, target, start=start, rising=True), found
+    except Unordered:
+        found = dict(enumerate(ac_q(run, tag, f_code, codes)))
+        if not any(found.values()):
+            return None, found
+        best = measure.nearest_code(codes, [found[k][1] if found[k] else None
+                                            for k in range(len(codes))], target)
+        return codes.index(best), found
+
+
 def q_code_near(run, f_code, start, target, tag):
     """Q code whose .ac Q lies nearest the target, searched in windows moving from start."""
     low, high = max(0, start - Q_WINDOW), min(127, start + Q_WINDOW)
     for attempt in range(Q_SEARCHES):
         codes = list(range(low, high + 1))
-        found = ac_q(run, f"{tag}_{attempt}", f_code, codes)
-        stable = [code for code, peak in zip(codes, found) if peak]
-        if not stable:
+        best, found = window_nearest(run, f_code, codes, min(max(start, low), high) - low, target,
+                                     f"{tag}_{attempt}")
+        if best is None:
             if low == 0:
                 raise BenchError(f"no stable Q code from 0 to {high} at F code {f_code}")
             low, high = max(0, low - 2 * Q_WINDOW - 1), low - 1
             continue
-        best = measure.nearest_code(codes, [peak[1] if peak else None for peak in found], target)
-        q = found[codes.index(best)][1]
+        q = found[best][1]
 
         # move the window while the nearest code sits on an edge that the target lies beyond
-        if best == low and q > target and low > 0:
+        if codes[best] == low and q > target and low > 0:
             low, high = max(0, low - 2 * Q_WINDOW - 1), low - 1
-        elif best == high and q < target and high < 127:
+        elif codes[best] == high and q < target and high < 127:
             low, high = high + 1, min(127, high + 2 * Q_WINDOW + 1)
         else:
-            return best, found[codes.index(best)]
+            return codes[best], found[best]
     raise BenchError(f"no Q code near Q {target} after {Q_SEARCHES} windows at F code {f_code}")
 
 
