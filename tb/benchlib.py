@@ -78,6 +78,8 @@ class Run:
         return "\n".join(lines)
 
     def ngspice(self, tag, deck):
+        # quit the .ac sessions first, so that a long transient does not hold their memory
+        close_sessions()
         path = self.folder / f"{tag}.sp"
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,

@@ -53,11 +53,18 @@ CARRIER_DB = os.environ.get("CALIBRATION_CARRIER_DB")
 VTH = float(os.environ.get("CALIBRATION_VTH_MV", channel.VTH * 1e3)) * 1e-3
 
 
+# The grid's operating points skip ngspice's first, direct Newton attempt, which never
+# converges on the slice and costs about 100 iterations before the gmin stepping that does.
+# Its points agreed with those of the direct attempt within 1e-12 relative at tt, so the
+# written grid and the fit were the same.
+GRID_OPTIONS = "noopiter"
+
+
 def grid_points(run):
-    codes = [(f, q) for f in GRID_F for q in GRID_Q]
+    session = benchlib.ac_session(run, options=GRID_OPTIONS)
     rows = []
-    for (f_code, q_code), (freq, real, imaginary) in zip(
-            codes, benchlib.ac_responses(run, "grid", codes, **GRID_SWEEP)):
+    for f_code, q_code in ((f, q) for f in GRID_F for q in GRID_Q):
+        freq, real, imaginary = session.response(f_code, q_code, "grid", **GRID_SWEEP)
         try:
             f0, damping, gain = fit.resonator(freq, real + 1j * imaginary)
         except fit.FitError as error:
@@ -223,6 +230,11 @@ def carrier_sources(noise, level_db, frequency):
         f"Vsn noisen 0 sin(0 {-amplitude / 2:g} {frequency:g})"])
 
 
+# the record's last point, printed by the model's calibration
+END_VECTORS = (("time", "time"), ("f_code", "v(f_code)"), ("q_code", "v(q_code)"),
+               ("done", "v(done)"), ("fail", "v(fail)"))
+
+
 def model_calibration(run, card, noise):
     """The whole calibration on the model, the logic under d_cosim."""
     if CARRIER_DB is None:
@@ -233,22 +245,24 @@ def model_calibration(run, card, noise):
     logic = channel.logic_inputs(run, 0, 0, load=False, reset_at=RESET_AT)
     body = "\n".join([mixer.held_noise_sources(noise), quiet, logic, channel.logic_block(run)])
     half = run.vddd / 2
+    # print the last point only, because only the end of the record (a million points) is read
     control = "\n".join([
         "save f_code q_code done fail",
         f"stop when v(done) > {half:g}",
         f"stop when v(fail) > {half:g}",
         f"tran {CAL_STEP} {CAL_STOP:g} 0 {CAL_STEP}",
-        "wrdata model_cal.txt v(f_code) v(q_code) v(done) v(fail)"])
-    run.ngspice("model_cal", model_deck(run, card, body, control))
-    data = np.loadtxt(run.folder / "model_cal.txt")
-    if data.ndim != 2 or data.shape[1] < 8:
-        raise benchlib.BenchError("model_cal.txt is not a transient record")
-    t, f_code, q_code, done, fail = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    if done[-1] < half and fail[-1] < half:
+        "set numdgt=10",
+        "let last = length(time) - 1",
+        *(f"let end_{name} = {vector}[last]" for name, vector in END_VECTORS),
+        "print " + " ".join(f"end_{name}" for name, _ in END_VECTORS)])
+    log = run.ngspice("model_cal", model_deck(run, card, body, control))
+    end = benchlib.printed_values(log, [f"end_{name}" for name, _ in END_VECTORS])
+    if end["end_done"] < half and end["end_fail"] < half:
         raise benchlib.BenchError(f"the model's calibration neither finished nor failed by "
                                   f"{CAL_STOP * 1e6:.0f} us")
-    return dict(f_code=int(round(f_code[-1])), q_code=int(round(q_code[-1])), end=t[-1],
-                fail=int(fail[-1] > half))
+    return dict(f_code=int(round(end["end_f_code"])), q_code=int(round(end["end_q_code"])),
+                end=end["end_time"], fail=int(end["end_fail"] > half))
+
 
 
 def model_ac(run, card, f_code, q_code):
