@@ -93,24 +93,6 @@ class Run:
         return log
 
 
-def printed_values(log, names):
-    """Values that ngspice's print command wrote as "name = value", each exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise BenchError(f"{match.group(1)} is printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unreadable value: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the log lacks {', '.join(missing)}")
-    return found
-
-
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

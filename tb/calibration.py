@@ -284,9 +284,22 @@ def carrier_sources(noise, level_db, frequency):
         f"Vsn noisen 0 sin(0 {-amplitude / 2:g} {frequency:g})"])
 
 
-# the record's last point, printed by the model's calibration
-END_VECTORS = (("time", "time"), ("f_code", "v(f_code)"), ("q_code", "v(q_code)"),
-               ("done", "v(done)"), ("fail", "v(fail)"))
+def code_trace(path, out):
+    """Write the model's record of the codes, done and fail only where they change.
+
+    The record holds a point for every nanosecond step (up to about a million), but its values
+    move only on the logic's clock edges; the point before and the point at each change keep
+    the steps of the trace, and the last point its end. The whole record is deleted.
+    """
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 8:
+        raise benchlib.BenchError(f"{path.name} is not a transient record of four vectors")
+    values = data[:, 1::2]
+    changed = np.nonzero(np.any(np.abs(np.diff(values, axis=0)) > 1e-6, axis=1))[0]
+    keep = np.unique(np.concatenate([[0], changed, changed + 1, [len(data) - 1]]))
+    np.savetxt(out, data[keep], fmt="%.9g")
+    path.unlink()
+    return data[-1, 0], values[-1]
 
 
 def model_calibration(run, card, noise):
@@ -299,24 +312,20 @@ def model_calibration(run, card, noise):
     logic = channel.logic_inputs(run, 0, 0, load=False, reset_at=RESET_AT)
     body = "\n".join([mixer.held_noise_sources(noise), quiet, logic, channel.logic_block(run)])
     half = run.vddd / 2
-    # print the last point only, because only the end of the record (a million points) is read
     control = "\n".join([
         "save f_code q_code done fail",
         f"stop when v(done) > {half:g}",
         f"stop when v(fail) > {half:g}",
         f"tran {CAL_STEP} {CAL_STOP:g} 0 {CAL_STEP}",
-        "set numdgt=10",
-        "let last = length(time) - 1",
-        *(f"let end_{name} = {vector}[last]" for name, vector in END_VECTORS),
-        "print " + " ".join(f"end_{name}" for name, _ in END_VECTORS)])
-    log = run.ngspice("model_cal", model_deck(run, card, body, control))
-    end = benchlib.printed_values(log, [f"end_{name}" for name, _ in END_VECTORS])
-    if end["end_done"] < half and end["end_fail"] < half:
+        "wrdata model_cal_full.txt v(f_code) v(q_code) v(done) v(fail)"])
+    run.ngspice("model_cal", model_deck(run, card, body, control))
+    end, (f_code, q_code, done, fail) = code_trace(run.folder / "model_cal_full.txt",
+                                                   run.folder / "model_cal.txt")
+    if done < half and fail < half:
         raise benchlib.BenchError(f"the model's calibration neither finished nor failed by "
                                   f"{CAL_STOP * 1e6:.0f} us")
-    return dict(f_code=int(round(end["end_f_code"])), q_code=int(round(end["end_q_code"])),
-                end=end["end_time"], fail=int(end["end_fail"] > half))
-
+    return dict(f_code=int(round(f_code)), q_code=int(round(q_code)), end=end,
+                fail=int(fail > half))
 
 
 def model_ac(run, card, f_code, q_code):
@@ -419,4 +428,5 @@ def body(run):
     benchlib.figure("rejection_db", rejection)
 
 
-benchlib.main(body)
+if __name__ == "__main__":
+    benchlib.main(body)
