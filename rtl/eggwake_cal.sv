@@ -40,12 +40,24 @@ module eggwake_cal (
   localparam int COARSE_TARGET   = 80;
   localparam int COARSE_LAST     = 4;
   localparam int FINE_WINDOW     = 128;
-  localparam int FINE_TARGET     = 640;
+  // Fine target: both limiter edges of 20 MHz over 128 cycles of 8 MHz give 640. The count is
+  // taken at q_code 127 under the strong clamp, and on the transistor slice it lies off the .ac
+  // peak at the backed-off code by -0.788, -1.064 and +0.503% at tt, slow and fast (osc_count
+  // with its sign, make count-error, 2026-12-26), so the target takes their mean, -0.450%:
+  // 640 x (1 - 0.00450) = 637.1.
+  localparam int FINE_TARGET     = 637;
   localparam int FINE_BELOW      = 8;
   localparam int Q_COARSE_STEP   = 32;
   localparam int Q_COARSE_LOOK   = 8;
   localparam int Q_FINE_STEP     = 128;
   localparam int Q_FINE_LOOK     = 64;
+  // Waits for the analog, each at least twice its time on the transistor slice with the
+  // detector and slicer (logic_waits bench, every corner and crossing, 2026-12-26). After
+  // q_code 0, osc_det must fall within STOP_CYCLES - STOP_LOOK - 2 (synchroniser) = 30 cycles,
+  // 3.75 us, against at most 0.872 us measured (slow). After the back-off or a load, DONE_WAIT
+  // (4 us) waits for a detector that never left 10% of the weak burst's swing of its rest.
+  // START_WAIT (16 us) covers the bias, settled before vdd reaches 90% (bias_startup), and
+  // the start-up from rest, 0.175 to 0.275 us (oscillation).
   localparam int STOP_CYCLES     = 40;
   localparam int STOP_LOOK       = 8;
   localparam int DONE_WAIT       = 32;

@@ -52,8 +52,13 @@ def body(run):
         found = codes_at(run, int(F_CODE))
     f_code, q_code = found["f_code"], found["q_code"]
 
-    # size the mixer noise from .noise at the backed-off code
-    noise = mixer.input_noise(run, f_code, q_code, found["f0"], found["q"])
+    # size the mixer noise from .noise at the backed-off code; a given F code may put f0 and
+    # its band outside the sweep of the trimmed codes, which is then widened to hold them
+    sweep = mixer.SWEEP
+    if F_CODE is not None:
+        points, f_low, f_high = sweep
+        sweep = (points, min(f_low, 0.8 * found["f0"]), max(f_high, 1.2 * found["f0"]))
+    noise = mixer.input_noise(run, f_code, q_code, found["f0"], found["q"], sweep=sweep)
 
     # step the Q code from full scale to the backed-off code
     # The core rests at its operating point with no noise until the 1 mV step, so the start-up

@@ -180,7 +180,8 @@ COUNT_SAMPLES     ?= 20
 .PHONY: count-error count-error-trim count-error-code count-error-seeds
 
 # Run the oscillation bench at the trimmed F code, at the F codes whose thresholds bound the
-# Q window and on mismatch seeds, then tabulate the signed count error and the fine target
+# Q window and on mismatch seeds, then tabulate the signed count error and the fine target,
+# which follows the mean at the corners' trimmed codes (the first folder)
 count-error: $(VENV)/ready
 	status=0; \
 	$(MAKE) --no-print-directory count-error-trim || status=1; \

@@ -17,8 +17,8 @@ def write_run(folder, name, text):
 
 def test_reads_signed_errors_in_order(tmp_path):
     sweep = tmp_path / "count_error_f8"
-    write_run(sweep, "tt", "# trim\nf_code = 8\nq_threshold = 31\ncount_error_signed_pct = -0.8\n")
-    write_run(sweep, "slow", "f_code = 8\nq_threshold = 29\ncount_error_signed_pct = 0.4\n")
+    write_run(sweep, "tt", "# trim\nf_code = 8\nq_threshold = 31\nac_peak_mhz = 14.0\ncount_error_signed_pct = -0.8\n")
+    write_run(sweep, "slow", "f_code = 8\nq_threshold = 29\nac_peak_mhz = 14.3\ncount_error_signed_pct = 0.4\n")
     found = count_error.runs([sweep])
     assert [(run, figures["count_error_signed_pct"]) for _, run, figures in found] == [
         ("slow", 0.4), ("tt", -0.8)]
@@ -41,6 +41,27 @@ def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(count_error.RecordError):
         count_error.read_run(log)
     for garbled in ("nan%", "nan", "inf"):
-        log.write_text(f"f_code = 40\nq_threshold = 30\ncount_error_signed_pct = {garbled}\n")
+        log.write_text(f"f_code = 40\nq_threshold = 30\nac_peak_mhz = 20.0\ncount_error_signed_pct = {garbled}\n")
         with pytest.raises(count_error.RecordError):
             count_error.read_run(log)
+
+
+def test_target_from_the_corners_at_their_trimmed_codes(tmp_path, capsys):
+    corners = tmp_path / "count_error_trim"
+    far = tmp_path / "count_error_f8"
+    write_run(corners, "tt", "f_code = 59\nq_threshold = 39\nac_peak_mhz = 20.008\ncount_error_signed_pct = -1.0\n")
+    write_run(corners, "fast", "f_code = 42\nq_threshold = 46\nac_peak_mhz = 19.978\ncount_error_signed_pct = 0.5\n")
+    write_run(far, "tt", "f_code = 8\nq_threshold = 34\nac_peak_mhz = 13.996\ncount_error_signed_pct = 2.1\n")
+    count_error.main([corners, far])
+    out = capsys.readouterr().out
+    assert "count_error_trim, 2 runs" in out
+    assert "every run, 3 runs" in out
+    assert "largest distance from the corners' mean 2.350%" in out
+    assert f"= {640 * (1 - 0.0025):.1f}" in out
+
+
+def test_corner_run_far_from_20_mhz_fails(tmp_path):
+    corners = tmp_path / "count_error_f119"
+    write_run(corners, "tt", "f_code = 119\nq_threshold = 40\nac_peak_mhz = 26.8\ncount_error_signed_pct = -3.3\n")
+    with pytest.raises(count_error.RecordError):
+        count_error.main([corners])
