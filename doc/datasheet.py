@@ -516,32 +516,42 @@ MODES = """\
 ### Calibration
 
 Calibration runs after reset and on every rising edge of start. A start during calibration
-restarts it. The logic sets q_code to 127, where the filter core oscillates, and turns the
-limiter on. While the limiter is on, the slicer compares the envelope with an internal level of
-vdd / 41 (about 80 mV) in place of vth, well above the mixer's noise envelope near the Q
-threshold. The logic searches f_code coarsely by counting the limiter's edges against clk_ref,
-then lowers q_code one code every 32 reference cycles until the oscillation stops. A running
-oscillation holds several codes below the small-signal Q threshold, so the logic then stops the
-core at q_code 0 for 16 cycles and raises q_code again from the code where the descent stopped,
-one code every 128 cycles, until the oscillation starts from rest and the slicer reports it
-over all of the last 64 cycles of a step. The code below that one is the Q threshold. The logic
-counts the last bits of f_code at the threshold + 3, stops the core again for 16 cycles, sets
-q_code to the threshold less the value on backoff and turns the limiter off. done is asserted
-32 reference cycles later. With backoff at 10, as in every testbench, Q settles near 20. On the
-logic's own bench, with its behavioural channel (`make logic-bench`), calibration takes about
-470 us with the threshold at code 64 and about 610 us with it at code 28, and up to about 1 ms
-when the oscillation holds 20 codes below the threshold.
+restarts it. In reset, before the first calibration and after fail, q_code rests at 0, where
+the filter core cannot oscillate. Calibration sets q_code to 127 with the strong clamp on, so
+the core oscillates near 0.45 V, sets f_code to 64 and turns the limiter on. While the limiter
+is on, the slicer compares the envelope with an internal level of vdd / 41 (about 80 mV) in
+place of vth. The logic waits 128 reference cycles, then until the slicer has reported the
+oscillation for 16 cycles, and raises fail if it has not within 1024 cycles.
 
-fail is asserted instead of done when the core does not oscillate at full Q, when the frequency
-search ends at code 0 or 127, when the threshold lies below backoff, when a code would step
+Every frequency bit is counted at q_code 127 under the strong clamp: bits 6 to 2 with 16-cycle
+counts of both limiter edges against 80, then, from 8 codes below the coarse result, bits of 8,
+4, 2 and 1 and the codes c and c + 1 with 128-cycle counts against the fine target, keeping the
+closer of the last two. The fine target is 640 corrected by the mean shift of the counted
+frequency against the filter's small-signal peak at the backed-off code, measured on the
+transistor slice. The logic then lowers q_code one code every 32 cycles until the oscillation
+stops, stops the core at q_code 0 for 40 cycles, and raises q_code again from the code where
+the descent stopped, one code every 128 cycles, until the oscillation starts from rest and the
+slicer reports it over all of the last 64 cycles of a step. The code below that one is the Q
+threshold. The logic stops the core again for 40 cycles, sets q_code to the threshold less the
+value on backoff, turns the limiter and the strong clamp off and asserts done 32 cycles later.
+With backoff at 10, as in every testbench, Q settles near 20. Each stop is at least twice the
+time from q_code 0 to the slicer's release measured on the transistor slice at every corner,
+and the 32 cycles before done far exceed the detector's settling there. On the logic's own
+bench, with its behavioural channel (`make logic-bench`), calibration takes 2638 to 4942
+reference cycles (330 to 618 us) with the threshold between codes 100 and 28, and up to 8142
+cycles (about 1 ms) when the oscillation holds 20 codes below the threshold.
+
+fail is asserted instead of done when the core does not oscillate at full Q, when a count
+falls below half its target, when the frequency search ends at code 0 or 127, when the threshold lies below backoff, when a code would step
 past 127, or when the core still oscillates at the end of the stop before the back-off. Read
 f_code and q_code after done and store them if you want to use load later.
 
 ### Load
 
-With load high, the logic skips calibration and applies f_load and q_load directly, so you can
-restore stored codes at wake-up without waiting for a calibration. load is read only while
-calibration is idle.
+On a rising edge of load while calibration is idle, and once at reset release with load high,
+the logic stops the core at q_code 0 for 40 cycles, applies f_load and q_load with the limiter
+off, and asserts done 32 cycles later, so you can restore stored codes at wake-up without a
+calibration. load held high does nothing more.
 
 ### Receive
 

@@ -929,3 +929,147 @@ names another run):
    * - G9
      - fail for a start at code 0.
      - logic_reset has no unknown output; the flow closes (results table).
+
+Review of the drawn channel and of the plan's second change
+-----------------------------------------------------------
+
+The channel with its drawn core, model, calibration bench and flow was read, together with a
+clean-clone CI run, in the project's review of the drawn channel (findings K1 to K9). One
+further reviewer read the plan's second change to the calibration sequence, clamp, budgets and
+verification against the specification (N1 to N5). Both reviews were made outside the project
+and are summarised here by their findings. The rows give what was built for each and its
+present result. K5 to K7, N4 and N5 concern the receive path (the slicer's offset trim, the
+OOK eye and carrier, the receive sink); they are not built yet and stand open in
+`signoff/pending`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - id
+     - severity
+     - finding
+     - built
+     - result and run
+   * - K1
+     - serious
+     - Reset held q_code at 127 with the receive clamp (1057 mV at tt), and load stepped straight
+       to q_load, so a core that holds below its threshold stays oscillating after done; ook_weak
+       at tt showed data high for 2.26 us after done with no burst.
+     - q_code 0 in reset, before the first calibration and after fail; load acts on its
+       synchronised rising edge and once at reset release with load high, stops the core for
+       STOP_CYCLES, applies the codes and raises done DONE_WAIT cycles later. ook_weak and
+       ook_strong load their codes from reset through this path and print false_wake_us, held at
+       0 by the project's rows false_wake_weak and false_wake_strong.
+     - logic_bench (2026-12-26): hold_8_before_load ends on its expected codes; with load held
+       high for 2000 cycles after done and from reset the codes and done did not move and data
+       stayed low; q_code is 0 in reset and after every fail. ook_weak and ook_strong at tt,
+       slow and fast (`signoff sim`, 2026-12-26): done 9.876 us after the start of the run,
+       false_wake_us 0 at every corner, no bit error.
+   * - K2
+     - serious
+     - The fine bits were counted at threshold + 3 with the receive clamp, where the transistor
+       core runs at 499 mV (tt) and 932 mV (slow) and counts 2.8% and 28.9% below the .ac peak at
+       the backed-off code; the model's tanh limit hid it.
+     - Every frequency bit is counted at q_code 127 under the strong clamp. The calibration bench
+       fits the model at that condition (limit and pull corrected on short model runs until the
+       model counts as the slice does) and runs the new logic under d_cosim.
+     - Signed count error at the trimmed codes -0.788, -1.064 and +0.503% at tt, slow and fast
+       (oscillation, `make count-error`, 2026-12-26). The model counts 20.3508 MHz at 445.2 mV
+       against the slice's 20.3497 MHz at 445.0 mV at tt. On the model with the new logic and
+       the fine target 637: f0 within 0.59, 1.32 and 0.14% and the extracted peak within 0.62,
+       1.37 and 0.11% at tt, slow and fast (calibration, `signoff sim`, 2026-12-26).
+   * - K3
+     - serious
+     - The 16-cycle stop left osc_det about 0.75 us to fall, less than the ring-down on
+       transistors.
+     - The logic_waits bench measures the stop and the settling on the slice with the detector
+       and slicer at every corner and crossing, against the project's rows stop_margin and
+       settle_margin (at least 2). STOP_CYCLES is 40.
+     - stop_us 0.776, 0.872 and 0.649 us at tt, slow and fast and 0.708 to 0.785 us at the five
+       crossings; stop_margin 4.3 to 5.8; the detector never left its band after the back-off
+       or a load, so settle_margin reads 32 (logic_waits, `signoff sim` of both configurations,
+       2026-12-26). logic_bench's ring_down cases: osc_det falling 3690 ns after the stop ends
+       in done, at 3820 ns in fail.
+   * - K4
+     - serious
+     - osc_startup could not fail: the noise grew the oscillation before the 1 mV step.
+     - The oscillation bench holds the core at rest with no noise until the step.
+     - startup_us 0.225, 0.175 and 0.275 us at tt, slow and fast, timed from the step
+       (oscillation, `make count-error`, 2026-12-26).
+   * - K5
+     - serious
+     - The slicer's receive trip spreads with a sigma of 11 mV on 20 seeds.
+     - Not built (the slicer's offset trim, N4).
+     - Open: slicer-offset in `signoff/pending`.
+   * - K6
+     - serious
+     - ook_strong samples each bit 2.5 us in, inside the strong burst's release (2.71 to 2.75 us).
+     - Not built (sampling at 3.5 us and the eye's edges as a row of the project's own).
+     - Open: ook-eye and eggwake:spec:ook_strong in `signoff/pending`.
+   * - K7
+     - minor
+     - The OOK benches put the carrier on the filter's own .ac peak, not on 20 MHz.
+     - Not built.
+     - Open: ook-carrier in `signoff/pending`.
+   * - K8
+     - minor
+     - supply printed Q at both supplies and checked neither; bias_startup did not check the final
+       currents; the limiter's input comment omitted the Miller load.
+     - supply no longer prints the Q; bias_startup compares every final bias output with its
+       design value (the project's row bias_currents, at most 10%); the limiter's comment names
+       the Miller load.
+     - bias_error_pct 5.6, 7.4 and 4.5% at tt, slow and fast (bias_startup, `signoff sim`,
+       2026-12-26).
+   * - K9
+     - serious
+     - CI took 88 minutes on a clean clone; the trims repeated in about 25 benches and the 23
+       calibration runs take most of it.
+     - The code searches run .ac only at the codes they need, in one ngspice session for each
+       slice deck (a bisection over the F codes, a search from the expected Q threshold); the
+       calibration grid skips the direct Newton attempt; the drawn core and the crossings run
+       beside the channel at nice 19 on every core.
+     - CPU at tt (`signoff sim`, 2026-12-26, eight runs side by side): trim 70 s (186 s in the
+       CI run of 2026-12-25), q_tracking 108 s (394), supply 82 s (190), oscillation 492 s
+       (631), with the same codes and printed figures at tt as the same benches gave before the
+       searches changed (`signoff sim` at tt, 2026-12-26). The calibration runs keep their
+       66-point grid (about 1.5 s of operating point a point, 562 Newton iterations of gmin
+       stepping on 4040 equations) and the model's 578 us at 1 ns steps. CI time: see the
+       results in the README and ci-time in `signoff/pending`.
+   * - N1
+     - serious
+     - The coarse count resolves about two F codes and keeps a bit at or below the target, so
+       the fine bits could only move up from a code up to 1.25% high.
+     - The fine search starts 8 codes below the coarse result (bits of 8, 4, 2 and 1, then c and
+       c + 1, 128 cycles each, at q_code 127 under the strong clamp).
+     - logic_bench (2026-12-26): 35 tone cases, the target swept across one F step at random
+       window phases, each keep the nearer code; the fifteen normal cases end on the nearest
+       code.
+   * - N2
+     - serious
+     - The count's shift against the .ac peak at the backed-off code must be corrected by its
+       mean and its spread budgeted.
+     - The oscillation bench prints count_error_signed_pct; `make count-error` runs it at the
+       trimmed codes, at F codes 8 and 119 (the lowest and highest thresholds in the Q window)
+       at tt, slow and fast, and on 20 seeds at slow; the fine target is corrected by the mean.
+     - The corners' mean, -0.450%, sets the fine target at 637 (derivation in the logic's
+       comment). The spread exceeds the plan's 0.7%: up to 0.95% at the corners, -3.52 to
+       +0.81% on the slow seeds, +2.1% at F code 8 and down to -5.3% at F code 119 (see the
+       design failures). cal_f0_model_mismatch and the budget are open in `signoff/pending`.
+   * - N3
+     - serious
+     - Held high, load would stop the core and reload again and again.
+     - load acts on its rising edge and once at reset release.
+     - logic_bench (2026-12-26): load_held_after_done and load_held_from_reset, one stop each,
+       no code or done moved over 2000 held cycles.
+   * - N4
+     - serious
+     - Sizing alone cannot bring the slicer's trip sigma to 2 mV.
+     - Not built (a 6-bit offset trim searched by the logic while the core is stopped).
+     - Open: slicer-offset in `signoff/pending`.
+   * - N5
+     - serious
+     - No sink holds Q within 15 to 28 up to 20 dB above the 1% THD level.
+     - Not built (a sink sized so that no such input leaves the core oscillating at the
+       backed-off code).
+     - Open: receive-sink in `signoff/pending`.

@@ -609,3 +609,106 @@ ook_weak ran on mismatch samples 1 to 4 at tt with no bit error (`make ook-weak-
 556 to 583 CPU s a seed). A sample number gives other offsets in the whole channel than in the
 block deck, because the kit draws each device's mismatch in netlist order, so these runs do
 not show a channel with a known trip.
+
+Frequency counted just above the Q threshold
+--------------------------------------------
+
+The fine frequency bits were counted at threshold + 3 with only the receive clamp. On the
+transistor slice the oscillation there runs at 498.6 mV at tt and 931.7 mV at slow (the
+hold-below records), and the project's review of the drawn channel quotes a run of the
+hold-below bench that counted 19.44 and 14.24 MHz there, 2.8% and 28.9% below the .ac peak at
+the backed-off code, against 1.1% and 1.4% low at q_code 127 under the strong clamp. The
+chip would have trimmed f0 about 3% high at tt and past the F range at slow. The model's tanh
+limit gave about 0.2 V and a pull of about 0.5% there, so every calibration row, judged on the
+model, hid it. Every frequency bit is now counted at q_code 127 under the strong clamp: the
+coarse bits as before, then the fine bits from 8 codes below the coarse result. The
+oscillation bench prints the count error there with its sign, and the fine target is
+corrected by its mean (see the fine target's correction below).
+
+Core left oscillating in reset and after a load
+-----------------------------------------------
+
+Reset held q_code at 127 with only the receive clamp, where the transistor core runs at 1057
+mV (tt, the calibration bench's full-Q transient), and load stepped straight from there to
+q_load. A running oscillation holds 8 codes below the threshold at slow, against a back-off of
+11, so a part with a threshold three codes off would keep oscillating after done. In the
+clean-clone CI run that the review of the drawn channel read, ook_weak at tt showed data high
+from 0.88 to 3.14 us after done with no burst. q_code now rests at 0 in reset, before the first calibration and after
+fail, and load acts once on its synchronised rising edge (or at reset release with load
+high): q_code 0 for the stop, then f_load and q_load, then done after the settling wait.
+Held high it does nothing more. The OOK benches load their codes through this path from
+reset and print false_wake_us, the time that data is high between done and the first burst,
+against rows of the project's own at 0.
+
+Start-up measured on a core that was already oscillating
+--------------------------------------------------------
+
+osc_startup could not fail: the mixer's noise ran from t = 0 with the core at full Q, so the
+oscillation had grown before the 1 mV step, and the bench read 0.025 us at tt, shorter than
+the growth from 1 mV to 0.45 V alone (about 0.25 us). The oscillation bench now holds the
+core at rest with no noise until the step; it reads 0.225 us at tt (`signoff sim` at tt,
+2026-12-26).
+
+Stop of 16 cycles shorter than the transistor ring-down
+-------------------------------------------------------
+
+The stop before the back-off lasted 16 reference cycles and needed osc_det low over the last
+8, so after the two-flop synchroniser osc_det had to fall within 6 cycles (0.75 us) of
+q_code 0. The logic_waits bench, which steps the transistor slice with its detector and
+slicer from the full-Q oscillation at threshold + 1 to q_code 0, measured 0.776 us at tt and
+0.872 us at slow, margins of 0.97 and 0.86 against the 2 that the plan asks, so a working chip
+would have raised fail. The stop was first set to 64 cycles, then to 40 (STOP_CYCLES), which
+allows 3.75 us: margins of 4.8, 4.3 and 5.8 at tt, slow and fast (`signoff sim` of
+logic_waits, 2026-12-26). The settling before done (32 cycles, 4 us) has no time to wait for:
+after the back-off and after a load the detector never leaves 10% of the weak burst's swing
+of its rest, at every corner.
+
+Model fitted with the receive-clamp pull counted off the transistors
+--------------------------------------------------------------------
+
+With the counts moved to q_code 127 under the strong clamp, the model first took its strong
+clamp's limit from the describing function of tanh and its pull kappa from the slice's count,
+both for a sinusoidal oscillation. At q_code 127 the damping is near -0.55 and the oscillation
+is far from sinusoidal, so the model's own oscillation at the count condition ran 2.93% away
+from the slice's count. The calibration bench now runs the model alone at F code 64 and Q code
+127 under the strong clamp (model_full_q) and corrects the limit and kappa until the model's
+amplitude and count match the slice's within 1% and 0.02%: at tt the second run counted
+20.3508 MHz at 445.2 mV against the slice's 20.3497 MHz at 445.0 mV (`signoff sim` of the
+calibration bench at tt, 2026-12-26).
+
+Behavioural channel kept a noise trip after q_code left the band
+----------------------------------------------------------------
+
+logic_bench's behavioural channel drew a noise trip of the slicer while q_code lay in the band
+just below the threshold, and kept it after q_code had moved away, so the new stops at q_code
+0 saw osc_det high and the logic raised fail in cases where the transistor core is at rest.
+The channel model now drops the trip as soon as q_code leaves the band.
+
+Count at full Q spreads beyond its budget under mismatch
+--------------------------------------------------------
+
+The plan budgets the calibrated f0 on transistors at 1.2%: half an F step (0.35%), one count
+in 640 (0.16%) and the spread of the count at q_code 127 under the strong clamp about its mean,
+which must stay within 0.7%. `make count-error` (2026-12-26, extracted core and schematic
+blocks) ran the oscillation bench at each corner's trimmed codes, at F codes 8 and 119 (the
+lowest and highest Q thresholds in the Q window) and on 20 mismatch seeds at slow. At the
+trimmed codes the count lies -0.788, -1.064 and +0.503% off the .ac peak at the backed-off
+code at tt, slow and fast. Their mean, -0.450%, sets the fine target at 637, and the corners
+already lie up to 0.95% from it. On the seeds at slow the error runs from -3.52 to +0.81%
+(sigma 1.19%, mean -1.10% against -1.06% for the nominal part), up to 3.07% from the corners'
+mean. It does not follow the seed's Q threshold (19 to 46, correlation -0.11). It falls with
+the trimmed F code by about 0.055% a code (correlation -0.41), as it does at the nominal part
+from F code 8 (+2.08 to +2.18% at 14.0 to 15.6 MHz) to F code 119 (-1.66 to -5.26% at 26.8
+to 29.5 MHz), but a target that followed the F code would take the seeds' sigma only from
+1.19 to 1.09%.
+
+The calibration bench fits the model to each seed's count at F code 64, so the model now
+carries this spread into its calibrated f0. On 20 seeds at tt (`signoff sim` of the
+calibration bench at tt with 20 samples, 2026-12-26) the model's f0 lies -0.44 to +2.22% from 20 MHz (mean +0.63%), and
+seeds 2 and 8 (1.68 and 2.22%) miss cal_f0_model_mismatch (at most 1.5%). With the earlier logic, which counted
+on the model at threshold + 3, the same seeds gave 0.07 to 0.68%, because the model's own
+tanh limit counted there and none of the transistors' spread reached it. The cause of the
+spread under mismatch has not been found. A count nearer the backed-off code, or a strong
+clamp whose amplitude depends less on the core's mismatch, are the next things to try; each
+changes the plan's calibration sequence and needs its review first. cal_f0_model_mismatch
+and the budget stay open in `signoff/pending`.
