@@ -152,15 +152,18 @@ def dac_pins(prefix):
     return f"{ports} {complements}"
 
 
-# filter slice: bias, rail, both DACs, core, and the gain stage as its load
-SLICE = """
-Vdd vdd 0 {vdd}
-Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen
+# the filter's own blocks: bias, rail, both DACs and the core
+FILTER_BLOCKS = """Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen
 Xrail vddf vmid vclamp ib_ref ib_amp vdd 0 filter_rail
 Xdacf {fpins} vgn_f vgp_f ib_dacf vmid vddf 0 code_dac
 Xdacq {qpins} vgn_q vgp_q vgn_f ib_dacq vmid vddf vdd 0 q_dac
 Xcore inp inn outp outn vgn_f vgp_f vgn_q vgp_q vclamp ib_clamp clamp_on vddf 0 bpf_core
-* clamp switch, driven as level_up drives it
+"""
+
+# filter slice: bias, rail, both DACs, core, and the gain stage as its load
+SLICE = """
+Vdd vdd 0 {vdd}
+""" + FILTER_BLOCKS + """* clamp switch, driven as level_up drives it
 Rclampon clampon_src clamp_on 1k
 Xgain outp outn gp gn ib_gain vdd 0 gain_stage
 XMdet ib_det ib_det 0 0 sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u

@@ -41,12 +41,7 @@ MAX_STEP = "1n"
 SLICE = """
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Xbias ib_dacf ib_dacq ib_gain ib_det ib_slc ib_ref ib_amp ib_clamp vdd 0 bias_gen
-Xrail vddf vmid vclamp ib_ref ib_amp vdd 0 filter_rail
-Xdacf {fpins} vgn_f vgp_f ib_dacf vmid vddf 0 code_dac
-Xdacq {qpins} vgn_q vgp_q vgn_f ib_dacq vmid vddf vdd 0 q_dac
-Xcore inp inn outp outn vgn_f vgp_f vgn_q vgp_q vclamp ib_clamp clamp_on vddf 0 bpf_core
-Xgain outp outn gp gn ib_gain vdd 0 gain_stage
+""" + benchlib.FILTER_BLOCKS + """Xgain outp outn gp gn ib_gain vdd 0 gain_stage
 Xdet gp gn env env_ref ib_det vdd 0 envelope_detector
 Xslice env env_ref vth lim_on lim_off slice_out ib_slc vdd 0 slicer
 Xdownslice slice_out osc_det vddd vdd 0 level_down
