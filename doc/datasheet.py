@@ -19,17 +19,13 @@ from matplotlib import ticker  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 import measure  # noqa: E402
+from ook import BIT_TIME, PATTERN, SAMPLE_OFFSET, START  # noqa: E402
 
 TARGET_HZ = 20e6
 Q_TARGET = 20
 Q_WINDOW = (15, 28)
 THD_LIMIT = 0.01
 
-# the OOK bench's pattern and timing
-PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
-BIT_TIME = 4e-6
-START = 4e-6
-SAMPLE_OFFSET = 2.5e-6
 
 FIGURE_SIZE = (5, 3.2)
 DPI = 100
@@ -573,12 +569,13 @@ pulls the frequency of the full-Q oscillation that the logic counts. Both would 
 channel with wrong codes. The mixer's own noise is enough to start the oscillation.
 
 A steady 20 MHz carrier 15 dB above the output noise (the weak OOK level) shows the effect on
-the model (`make calibration-carrier`, run of 2026-12-25 at tt, slow and fast, model fitted to
-the extracted core, not the sign-off run). The calibration ended with done at every corner, on
-the codes it gives without the carrier at tt and one Q code higher at slow, but at fast on F
-code 48 and Q code 30 in place of 42 and 35, 3.7% from 20 MHz with Q 13. Near the threshold the
-filter's Q is high, and the search from below reads the carrier's steady response as an
-oscillation that has started.
+the model (`make calibration-carrier`, run of 2026-12-26 at tt, slow and fast, model fitted to
+the extracted core, not the sign-off run). The calibration ended with done at every corner and
+on the same F codes as without the carrier, because the frequency is counted at full Q, far
+above the carrier. The Q search from below ended 5 codes low at tt and 6 at fast, with Q 13.6
+and 12.8, below the specified 15, and on the same codes at slow. Near the threshold the
+filter's Q is high, and the search reads the carrier's steady response as an oscillation that
+has started.
 """
 
 

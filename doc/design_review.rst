@@ -1034,8 +1034,9 @@ OOK eye and carrier, the receive sink); they are not built yet and stand open in
        (631), with the same codes and printed figures at tt as the same benches gave before the
        searches changed (`signoff sim` at tt, 2026-12-26). The calibration runs keep their
        66-point grid (about 1.5 s of operating point a point, 562 Newton iterations of gmin
-       stepping on 4040 equations) and the model's 578 us at 1 ns steps. CI time: see the
-       results in the README and ci-time in `signoff/pending`.
+       stepping on 4040 equations) and the model's 578 us at 1 ns steps. The clean-clone CI
+       run of 2026-12-26 took 73 minutes (88 on 2026-12-25), above the plan's 60 (ci-time in
+       `signoff/pending`).
    * - N1
      - serious
      - The coarse count resolves about two F codes and keeps a bit at or below the target, so

@@ -705,8 +705,10 @@ to 29.5 MHz), but a target that followed the F code would take the seeds' sigma 
 The calibration bench fits the model to each seed's count at F code 64, so the model now
 carries this spread into its calibrated f0. On 20 seeds at tt (`signoff sim` of the
 calibration bench at tt with 20 samples, 2026-12-26) the model's f0 lies -0.44 to +2.22% from 20 MHz (mean +0.63%), and
-seeds 2 and 8 (1.68 and 2.22%) miss cal_f0_model_mismatch (at most 1.5%). With the earlier logic, which counted
-on the model at threshold + 3, the same seeds gave 0.07 to 0.68%, because the model's own
+seeds 2 and 8 (1.68 and 2.22%) miss cal_f0_model_mismatch (at most 1.5%). On 20 seeds at fast (`make calibration-mismatch`)
+it stayed within -0.70 to +0.50%, and at the five crossings (`make calibration-crossings`)
+within 0.08 to 0.72% but for 1.85% at ff, -40 C with wcs passives. With the earlier logic,
+which counted on the model at threshold + 3, the tt seeds gave 0.07 to 0.68%, because the model's own
 tanh limit counted there and none of the transistors' spread reached it. The cause of the
 spread under mismatch has not been found. A count nearer the backed-off code, or a strong
 clamp whose amplitude depends less on the core's mismatch, are the next things to try; each

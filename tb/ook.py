@@ -85,6 +85,7 @@ def body(run, case):
     benchlib.figure("power_mw", power * 1e3)
 
 
-if len(sys.argv) != 2 or sys.argv[1] not in ("weak", "strong"):
-    sys.exit("usage: ook.py weak|strong")
-benchlib.main(lambda run: body(run, sys.argv[1]))
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("weak", "strong"):
+        sys.exit("usage: ook.py weak|strong")
+    benchlib.main(lambda run: body(run, sys.argv[1]))

@@ -7,6 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+import ook  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "doc/datasheet.py"
 CORNERS = ("tt", "slow", "fast")
@@ -43,8 +46,9 @@ def write_thd_points(folder, noise):
 
 
 def write_ook(folder, received):
-    t = np.arange(0, 36.2e-6, 10e-9)
-    bit = np.floor((t - 4e-6) / 4e-6).astype(int)
+    # the OOK bench's own timing: the pattern starts at START, a bit every BIT_TIME
+    t = np.arange(0, ook.START + len(received) * ook.BIT_TIME + 0.2e-6, 10e-9)
+    bit = np.floor((t - ook.START) / ook.BIT_TIME).astype(int)
     inside = (bit >= 0) & (bit < len(received))
     data = np.where(inside, np.array(received)[bit.clip(0, len(received) - 1)] * 1.2, 0.0)
     done = np.where(t > 1e-6, 1.2, 0.0)

@@ -32,42 +32,51 @@ block decks) run in a few seconds and print no CPU time of their own.
 
 | row | limit | tt | slow | fast | bench, CPU time in s (tt / slow / fast) |
 |---|---|---|---|---|---|
-| osc_startup | at most 2 us | 0.025 us | 0.025 us | 0.076 us | oscillation, 631 / 621 / 593 |
-| osc_count | at most 3% | 0.73% | 1.06% | 0.55% | oscillation |
-| q_loop_stable | at least 20 dB | 82.5 dB | 83.4 dB | 83.3 dB | oscillation |
-| node 1 peak at full Q (own) | under 0.5 V a side | 383 mV | 343 mV | 407 mV | oscillation |
+| osc_startup | at most 2 us | 0.225 us | 0.175 us | 0.275 us | oscillation, 389 / 387 / 381 |
+| osc_count | at most 3% | 0.79% | 1.06% | 0.50% | oscillation |
+| count error with its sign (printed) | | -0.788% | -1.064% | +0.503% | oscillation |
+| q_loop_stable | at least 20 dB | 82.5 dB | 83.4 dB | 83.4 dB | oscillation |
+| node 1 peak at full Q (own) | under 0.5 V a side | 382 mV | 341 mV | 407 mV | oscillation |
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | bias_startup deck (every bias current within 5% of its final value 3.7 to 4.3 us into the 5 us vdd ramp, before vdd reaches 90%) |
-| ook_weak | 0 bit errors | 0 | 0 | 0 | ook_weak, 651 / 669 / 629 |
-| ook_strong | 0 bit errors | 0 | 0 | 1 (open) | ook_strong, 1227 / 1118 / 1330 |
+| bias_currents (own) | at most 10% | 5.6% | 7.4% | 4.5% | bias_startup deck |
+| ook_weak | 0 bit errors | 0 | 0 | 0 | ook_weak, 583 / 575 / 556 |
+| ook_strong | 0 bit errors | 0 | 0 | 0 | ook_strong, 1253 / 1132 / 1359 |
+| false_wake_weak / strong (own) | at most 0 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | ook_weak, ook_strong (done 9.88 us after the start of the run, loaded from reset) |
 | power | at most 6 mW, tt | 4.51 mW | | | ook_weak |
-| dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 572 / 483 / 657 |
-| startup_tuning | code error at most 4, tt | 1 (coarse search ends at 48.4 us on F code 60, trim 59) | | | startup, 2301 |
-| supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 190 / 202 / 175 |
-| q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 394 / 383 / 348 |
+| dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 393 / 272 / 467 |
+| startup_tuning | code error at most 4, tt | 1 (coarse search holds F code 60 from 39.8 us, trim 59) | | | startup, 2620 |
+| supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 70 / 64 / 52 |
+| q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 82 / 97 / 84 |
 | Q at the backed-off code (printed by every trim) | 15 to 28 | 19.8 | 19.6 | 19.5 | trim in each bench |
-| trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 186 / 212 / 198 (one a seed) |
-| loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 26 / 28 / 27 |
-| logic_bench / logic_reset | 0 | 0 / 0 | | | Icarus, 13 s |
-| core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 9 / 10 / 8 |
-| cal_f0_model (model) | at most 1.5% | 0.59% | 0.72% | 0.14% | calibration, 285 / 273 / 259 |
+| trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 52 / 53 / 49 (one a seed) |
+| loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 29 / 27 / 25 |
+| stop_margin / settle_margin (own) | at least 2 | 4.8 / 32 | 4.3 / 32 | 5.8 / 32 | logic_waits, 232 / 237 / 202 |
+| logic_bench / logic_reset | 0 | 0 / 0 | | | Icarus, 24 s |
+| core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 11 / 10 / 9 |
+| cal_f0_model (model) | at most 1.5% | 0.59% | 1.32% | 0.14% | calibration, 269 / 260 / 254 |
 | model_agreement | at most 1.5% | 0.033% | 0.047% | 0.035% | calibration |
-| cal_peak | at most 3% | 0.62% | 0.76% | 0.11% | calibration |
-| cal_q_min / cal_q_max | 15 to 28 | 19.7 | 19.4 | 19.5 | calibration |
-| rejection | at least 14 dB | 18.7 dB | 18.6 dB | 18.9 dB | calibration |
+| cal_peak | at most 3% | 0.62% | 1.37% | 0.11% | calibration |
+| cal_q_min / cal_q_max | 15 to 28 | 19.7 | 19.3 | 19.5 | calibration |
+| rejection | at least 14 dB | 18.7 dB | 18.3 dB | 18.9 dB | calibration |
+| model's calibration ends (printed) | | done at 578 us, F 60, Q 28 | done at 594 us, F 57, Q 24 | done at 550 us, F 42, Q 35 | calibration |
 | untrimmed f0 at F code 64, Q code 0 (printed) | | 20.58 MHz | 21.10 MHz | 22.77 MHz | calibration |
-| cal_f0_model_mismatch (20 seeds, tt) | at most 1.5% | 0.07 to 0.68% | | | calibration, 267 to 307 a seed |
-| cal_q_mismatch (20 seeds, tt) | 15 to 28 | 18.1 to 23.6 | | | calibration |
-| flow_violations | 0 | 0 | | | flow, 335 |
-| flow_setup / hold, slow | at least 0 ns | 22.36 / 0.386 ns | | | flow |
-| flow_setup / hold, fast | at least 0 ns | 23.80 / 0.129 ns | | | flow |
+| cal_f0_model_mismatch (20 seeds, tt) | at most 1.5% | 0.01 to 2.22% (2 seeds outside, open) | | | calibration, 257 to 285 a seed |
+| cal_q_mismatch (20 seeds, tt) | 15 to 28 | 18.1 to 22.3 | | | calibration |
+| flow_violations | 0 | 0 | | | flow, 275 |
+| flow_setup / hold, slow | at least 0 ns | 22.36 / 0.326 ns | | | flow |
+| flow_setup / hold, fast | at least 0 ns | 23.80 / 0.106 ns | | | flow |
 
-Every figure in the table comes from the clean-clone CI run of 2026-12-25 (`.ci/run`,
-started 20:23 on 8 cores), its `signoff run signoff/eggwake.toml` and
+Every figure in the table comes from the clean-clone CI run of 2026-12-26 (`.ci/run`,
+started 06:55 on 8 cores), its `signoff run signoff/eggwake.toml` and
 `signoff run signoff/bpf_core.toml`. The calibration is on the model and the .ac at
-its codes on the extracted core. ook_strong reads every bit at tt and slow and still reads one
-0 as 1 at fast, as in the previous CI run. The row is open in `signoff/pending` after three
-recorded repairs, with the analysis in the design failures.
-The bpf_core run found no DRC error, an LVS match, and caught the planted layout fault.
+its codes on the extracted core. ook_strong read every bit at every corner in this run, with
+the codes loaded from reset and the pattern starting 3 us after done; the earlier CI runs,
+with other noise draws, read one 0 as 1 at fast, and its release still lies near the 2.5 us
+sample (ook-eye in `signoff/pending`, analysis in the design failures).
+cal_f0_model_mismatch misses on two of the 20 seeds, because the model now carries each
+seed's count at q_code 127 (see the calibration sequence below); it is open in
+`signoff/pending`. The bpf_core run found no DRC error, an LVS match, and caught the planted
+layout fault, and the channel's run caught its three planted faults.
 
 Noise injected in the transient testbenches is an estimate from .noise: ngspice's devices
 are silent in transient, so the mixer model carries seeded noise sized so that the filter's
@@ -88,12 +97,14 @@ pair process, temperature, supply and passives the other way from the locked cor
 | row | limit | ss, -40 C, 3.6 V | ff, 85 C, 3.0 V | ss, 85 C, bcs | ff, -40 C, wcs | tt, 3.6 V, vddd 1.08 V |
 |---|---|---|---|---|---|---|
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us |
-| osc_startup | at most 2 us | 0.025 us | 0.075 us | 0.075 us | 0.025 us | 0.025 us |
-| osc_count | at most 3% | 0.58% | 0.79% | 0.44% | 1.01% | 0.73% |
-| q_loop_stable | at least 20 dB | 82.9 dB | 86.0 dB | 77.7 dB | 83.5 dB | 86.9 dB |
-| node 1 peak at full Q (own) | under 0.5 V a side | 335 mV | 412 mV | 446 mV | 321 mV | 391 mV |
+| bias_currents (own) | at most 10% | 7.2% | 4.6% | 4.5% | 7.6% | 5.6% |
+| osc_startup | at most 2 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us |
+| osc_count | at most 3% | 0.58% | 0.74% | 0.43% | 1.01% | 0.80% |
+| q_loop_stable | at least 20 dB | 83.0 dB | 86.0 dB | 77.7 dB | 84.2 dB | 87.1 dB |
+| node 1 peak at full Q (own) | under 0.5 V a side | 336 mV | 412 mV | 447 mV | 319 mV | 390 mV |
 | supply_f0_shift | at most 5% | 1.51% | 0.88% | 9.05% (open) | 1.10% | 1.08% |
 | q_threshold_low / high | 28 to 100 | 37 / 41 | 35 / 42 | 37 / 43 | 37 / 41 | 35 / 41 |
+| stop_margin / settle_margin (own) | at least 2 | 5.2 / 32 | 4.9 / 32 | 5.3 / 32 | 4.8 / 32 | 5.0 / 32 |
 | level_up_delay | at most 20 ns | 2.94 ns | 3.51 ns | 4.01 ns | 2.39 ns | 3.02 ns |
 | level_down_delay | at most 10 ns | 1.44 ns | 0.75 ns | 1.10 ns | 0.80 ns | 1.14 ns |
 | slicer on / off, weak burst | at most 1000 ns | 207 / 378 ns | 227 / 392 ns | 212 / 337 ns | 224 / 434 ns | 217 / 396 ns |
@@ -101,7 +112,8 @@ pair process, temperature, supply and passives the other way from the locked cor
 | slicer recovery | at most 1000 ns | 207 ns | 227 ns | 212 ns | 224 ns | 217 ns |
 
 These figures come from the `signoff run signoff/crossings.toml` of the same CI run (CPU a
-crossing: oscillation 583 to 722 s, q_tracking 346 to 411 s, supply 185 to 228 s). The
+crossing: oscillation 460 to 501 s, logic_waits 272 to 306 s, q_tracking 94 to 115 s, supply
+55 to 80 s). The
 block deck of the detector and slicer runs with vth 15 mV, not the 25 mV that the channel
 benches use. The crossing ss, 85 C with bcs passives leaves supply_f0_shift open at 9.05%,
 because the cells' replica reference needs 2.97 V there and vdd is 3.0 V (see the design
@@ -110,8 +122,11 @@ bench alone, brought it to 2.04% but moved the Q threshold under 28 at tt and sl
 not kept.
 
 `make calibration-crossings` runs the calibration bench at the same five crossings. Its run of
-2026-12-25 with the present logic put the model's calibrated f0 within 0.08 to 0.72% and the
-extracted Q at its codes between 19.0 and 21.4 at every crossing.
+2026-12-26 with the present logic (fine target 637) ended with done at every crossing and put
+the model's calibrated f0 within 0.08 to 0.72% at four of them and 1.85% high at ff, -40 C
+with wcs passives, outside the 1.5% that the corners must meet, with the extracted Q at the
+final codes between 19.0 and 21.1 and the rejection between 17.9 and 19.5 dB. The count's
+spread at q_code 127 (see the calibration sequence below) reaches the crossings as well.
 
 ### Mismatch
 
@@ -219,7 +234,10 @@ seed from its own block runs and then calibrates it:
    0.003 in d within 0.15 of zero damping.
 2. A 2.2 us transient of the slice at F code 64 and Q code 127 from a 1 mV step with the
    strong clamp, released at 1.2 us. The amplitude and counted frequency with each clamp
-   give both limits and kappa.
+   give both limits and kappa. The model alone then runs the same condition, and its strong
+   clamp's limit and kappa are corrected on these short runs until its amplitude and count
+   match the slice's within 1% and 0.02%, because at q_code 127 the oscillation is far from
+   the sine that the describing function assumes.
 3. A DC sweep of the slicer with lim_en high for its calibration level, and a 7.5 us
    transient of the gain stage with its limiter and detector loads, driven through 3.5 kohm
    a side with 10 mV and then 300 mV at 20 MHz, whose two settled envelopes fix the stage's
@@ -254,17 +272,79 @@ stayed above it, so the search takes it as the first code that starts. Threshold
 the level 4.8 and 5.1 us into its step but fell back, and threshold - 2 stayed under it.
 
 The calibration does not depend on vth, which reaches the slicer only in receive. `make
-calibration-vth` ran the calibration bench with vth at 10 and at 300 mV (2026-12-25). The
-transistor slicer's trip with lim_en high and the model's codes were the same as at 25 mV at
-tt, slow and fast. `make calibration-mismatch` runs the calibration bench on 20 mismatch seeds
-at fast. In its run of 2026-12-25 every seed ended with done, with the model's f0 within 0.01
-to 0.39%, the extracted Q at the final codes from 17.8 to 22.6, the rejection from 18.0 to
-20.2 dB and 258 to 299 CPU s a seed.
+calibration-vth` ran the calibration bench with vth at 10 and at 300 mV (2026-12-26, present
+logic). The transistor slicer's trip with lim_en high (80.5, 73.3 and 87.5 mV) and the model's
+codes were the same as at 25 mV at tt, slow and fast. `make calibration-mismatch` runs the calibration bench on 20 mismatch seeds
+at fast. In its run of 2026-12-26 with the present logic every seed ended with done, with the
+model's f0 from -0.70 to +0.50% of 20 MHz, the extracted Q at the final codes from 17.5 to
+22.6, the rejection from 18.2 to 20.2 dB and 271 to 356 CPU s a seed (run beside other work).
+At fast the count's spread under mismatch stays inside the 1.5% that tt's seeds exceed.
 
 The whole calibration has run on the model and on the logic's behavioural bench, and its
 coarse search on the whole channel in the startup bench. It has not run whole on transistors:
-the startup bench's 56 us took 2301 to 2425 CPU s in the CI runs of 2026-12-25, so the 520 to
-610 us of a calibration would take seven to eight hours of one ngspice thread a corner.
+the startup bench's 52 us took 2673 CPU s at tt (`signoff sim`, 2026-12-26, beside other
+runs), so the 550 to 594 us that the model's calibration takes at the corners would take about
+eight hours of one ngspice thread a corner. Each step that the model cannot show has its own
+transistor bench instead: the count condition (oscillation), the stops and the settling
+(logic_waits), and the Q search's start and hold (threshold-start, hold-below).
+
+### Calibration sequence and its waits
+
+The logic (`rtl/eggwake_cal.sv`) follows the plan's calibration table, less its slicer trim
+step, which is not built yet (slicer-offset in `signoff/pending`). Times are in reference
+cycles of 125 ns.
+
+| step | cycles | what happens |
+|---|---|---|
+| reset, idle, fail | | q_code 0, lim_en 0, strong clamp off, data low |
+| start | 128, then until osc_det has been high for 16 | q_code 127, strong clamp on, f_code 64, lim_en 1; no oscillation within 1024 cycles raises fail |
+| coarse frequency | 5 x (16 + 16) | bits 6 to 2 at q_code 127, both limiter edges counted for 16 cycles against 80 |
+| fine frequency | 6 x (16 + 128) | from 8 codes below the coarse result, bits of 8, 4, 2 and 1, then c and c + 1, at q_code 127 under the strong clamp, against the fine target; the closer code is kept |
+| Q descent | up to 127 x 32 | q_code falls by 1 each 32 cycles while osc_det was high in the last 8 |
+| stop | 40 | q_code 0 |
+| Q search from below | 128 a code | q_code rises by 1 until osc_det is high over the last 64 cycles of a step; the code below is the threshold |
+| stop | 40 | q_code 0; fail if osc_det was high in the last 8 |
+| back-off | 32 | q_code = threshold - backoff, lim_en and the strong clamp off, then done |
+| load | 40, then 32 | on load's synchronised rising edge while idle, and once at reset release with load high: q_code 0, then f_load and q_load, then done |
+
+On logic_bench's behavioural channel (`make logic-bench`, 2026-12-26) a calibration takes 2638
+to 4942 cycles (330 to 618 us) with the threshold between codes 100 and 28, and up to 8142
+cycles (1.02 ms) when the oscillation holds 20 codes below the threshold.
+
+Each wait for the analog is set against a time measured on the transistor slice with its
+detector and slicer by the `logic_waits` bench, and the project's rows stop_margin and
+settle_margin hold each wait at twice that time or more:
+
+| wait | logic | measured (logic_waits, schematic blocks and extracted core) | margin |
+|---|---|---|---|
+| start | 128 cycles (16 us), then osc_det high for 16 | bias currents within 5% of final before vdd reaches 90% (bias_startup); full-Q start-up from a 1 mV step 0.175 to 0.275 us (oscillation) | over 50 |
+| stop | osc_det must fall within 40 - 8 - 2 = 30 cycles (3.75 us) | from q_code 0 at threshold + 1 until osc_det last falls: 0.776, 0.872 and 0.649 us at tt, slow and fast, 0.708 to 0.785 us at the five crossings | 4.3 to 5.8 |
+| settling before done | 32 cycles (4 us) | the detector never left 10% of the weak burst's swing of its rest after the back-off or a load, at every corner and crossing | 32 (the bench divides by one cycle when the time is 0) |
+
+The logic counts at q_code 127 under the strong clamp, and the fine target corrects the count
+by its mean shift there against the .ac peak at the backed-off code, which the oscillation
+bench prints with its sign (count_error_signed_pct). `make count-error` runs the bench at each
+corner's trimmed codes, at F codes 8 and 119 (the lowest and highest Q thresholds in the Q
+window) and on 20 mismatch seeds at slow, and writes `build/count_error.txt`. Its run of
+2026-12-26 (extracted core and schematic blocks):
+
+| runs | F codes | .ac peak (MHz) | signed count error |
+|---|---|---|---|
+| tt, slow, fast at the trimmed codes | 59, 55, 42 | 20.008, 20.032, 19.978 | -0.788, -1.064, +0.503% (mean -0.450%) |
+| tt, slow, fast at F code 8 | 8 | 13.996, 14.339, 15.595 | +2.118, +2.176, +2.084% |
+| tt, slow, fast at F code 119 | 119 | 26.815, 27.475, 29.549 | -3.338, -5.264, -1.657% |
+| slow, nominal and 20 seeds | 36 to 75 | 19.944 to 20.053 | -3.517 to +0.809% (mean -1.103%, sigma 1.19%) |
+
+The fine target is 640 x (1 - 0.00450) = 637 (the logic's comment gives the derivation). The
+spread about that mean exceeds the plan's 0.7%: 0.95% at the corners and 3.07% on the seeds,
+and the runs at F codes 8 and 119, which oscillate at 14 to 30 MHz and not at the 20 MHz where
+the logic counts, show the shift moving with the F code by several percent over the range.
+The model is fitted to each seed's count, so the calibration bench's model f0 on 20 seeds at tt
+now lies -0.44 to +2.22% from 20 MHz, and two seeds miss cal_f0_model_mismatch (open in
+`signoff/pending`, with the analysis in the design failures).
+
+With the codes loaded from reset, data stays low from done to the first burst at every corner
+(false_wake_us 0 in ook_weak and ook_strong, `signoff sim` at tt, slow and fast, 2026-12-26).
 
 ### Calibration logic flow
 
@@ -274,7 +354,7 @@ OpenROAD-flow-scripts flow of the ihp-sg13g2 platform, from scratch each time, u
 corners together, with clk_ref at 125 ns and lim_clk at 25 ns as asynchronous clocks, a 5%
 early and late derate and a 0.1 ns hold margin (`flow/config.mk`, `flow/eggwake_cal.sdc`).
 OpenSTA then times the routed design with its extracted parasitics, one corner at a time.
-Synthesis gives 1,451 cells with 118 registers (`make -s flow`, 2026-12-25). Both corners read the platform's one
+Synthesis gives 1,396 cells with 123 registers (`make -s flow`, 2026-12-26). Both corners read the platform's one
 parasitics rule set, so the slow and fast figures differ only in their Liberty views. The
 asynchronous clock groups leave the counters' clear (a reset from the clk_ref domain) without
 a recovery or removal check; the counts are read four reference cycles after the window has
@@ -287,15 +367,16 @@ oscillation detector, and a strong in-band signal during calibration would hold 
 the Q threshold and pull the full-Q oscillation. data is held low until done.
 
 `make calibration-carrier` runs the calibration on the model with a steady 20 MHz carrier
-15 dB above the output noise (the weak OOK level) on the mixer. In its run of 2026-12-25 with
+15 dB above the output noise (the weak OOK level) on the mixer. In its run of 2026-12-26 with
 the present logic (tt, slow and fast, model fitted to the extracted core) the calibration
-ended with done at every corner. At tt it ended on the codes it gives without the carrier, at
-slow one Q code higher, and at fast on F code 48 and Q code 30 in place of 42 and 35, with the
-model's f0 3.71% from 20 MHz and the extracted Q 13.0. Near the threshold the filter's Q is
-high, and the search from below reads the carrier's steady response there as an oscillation
-that has started. With the earlier fine descent the same carrier left the codes unchanged at
-every corner, and before the calibration level was built it made the logic raise fail at
-every corner.
+ended with done at every corner and on the same F codes as without the carrier, because every
+frequency bit is counted at full Q, where the oscillation is far above the carrier. The Q
+search from below ended 5 codes low at tt and 6 at fast (Q codes 23 and 29 in place of 28 and
+35), with the extracted Q 13.6 and 12.8, below the 15 that the specification asks, and on the
+same codes at slow. Near the threshold the filter's Q is high, and the search reads the
+carrier's steady response there as an oscillation that has started. With the earlier logic
+(fine bits counted at threshold + 3) the same carrier moved fast to F code 48 and Q code 30,
+and before the calibration level was built it made the logic raise fail at every corner.
 
 Set vth to 25 mV. vth sets the slicer's trip in receive only. The slicer trips when the
 envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower. With the
@@ -313,15 +394,19 @@ the design failures.
 You need the sign-off tool `signoff` on the PATH, with ngspice 45, Icarus Verilog and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 At present the run ends in SIGNOFF OPEN, because the rows in `signoff/pending` are open.
-The clean-clone CI run of 2026-12-25 (`.ci/run` with an empty HOME, started 20:23 on 8 cores)
-passed the build and the 83 tests, signed off bpf_core (SIGNOFF PASS), and ended the channel
-and the crossings in SIGNOFF OPEN with only rows of `signoff/pending` failing (ook_strong at
-fast, supply_f0_shift at one crossing), the channel's three planted faults and the core's
-layout fault caught. It exited 0 after 88 minutes (ended 21:51). The channel's run took 76
-minutes. It starts with the 23 calibration runs (three corners and 20 seeds, about 280 CPU
-seconds each), because the locked rows come first, and its longest bench, startup (2301 CPU
-seconds), starts 25 minutes in. The crossings, at a low priority beside it, end 11 minutes
-after it. The plan's 30 minutes and the 45 aimed at are not met.
+The clean-clone CI run of 2026-12-26 (`.ci/run` with an empty HOME, started 06:55 on 8 cores)
+passed the build and the 155 tests, signed off bpf_core (SIGNOFF PASS), and ended the channel
+and the crossings in SIGNOFF OPEN with only rows of `signoff/pending` failing
+(cal_f0_model_mismatch on two seeds, supply_f0_shift at one crossing), the channel's three
+planted faults and the core's layout fault caught. It exited 0 after 73 minutes (ended 08:08).
+The channel's run took 73 minutes. Its 23 calibration runs (254 to 285 CPU seconds each) come
+first, because the locked rows come first, and its longest bench, startup (2620 CPU seconds),
+began 21 minutes in and ended at 08:00; the planted faults run after every row and took 8
+minutes more, the model fault's three calibration runs two at a time. The drawn core ended at
+07:18 and the crossings at 07:47, beside the channel at nice 19. The previous CI run took 88
+minutes; the code searches' .ac sessions cut each trim from about 190 to about 50 to 70 CPU
+seconds. The plan's 60 minutes and the specification's 30 are not met (ci-time in
+`signoff/pending`).
 
 On a fresh machine these two commands do all the set-up (a Python environment in
 `build/venv` and the logic's Icarus builds) and then run:
@@ -333,9 +418,10 @@ On a fresh machine these two commands do all the set-up (a Python environment in
 
 `.ci/run` installs the system packages it uses, runs `make test` and the same three sign-off
 runs as `make signoff`, but side by side, and fails when sign-off fails. The channel runs on
-every core, and the core and the crossings run beside it on two jobs each at nice 10, so
-they take only the cores that the channel leaves idle and its longest bench, startup, runs at
-full speed. Their tools' time-outs are doubled (patience 2) for the wait.
+every core; the drawn core and the crossings run beside it at nice 19, each on as many jobs as
+there are cores (fewer where memory would run short), so they fill the cores that the channel
+leaves idle and take almost nothing from a core that it uses. Their tools' time-outs are
+doubled (patience 2) for the wait.
 While you work, run one testbench at one corner, for example
 `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/eggwake.toml oscillation --corner tt`.
 
@@ -350,7 +436,9 @@ weak in-band carrier and at the crossings, `make calibration-vth` and `make
 calibration-mismatch` run it at vth 10 and 300 mV and on 20 seeds at fast, `make hold-below`,
 `make hold-seed` and `make threshold-start` run the Q search's steps on the transistor slice,
 `make slicer-mismatch` and `make ook-weak-mismatch` run the slicer's trips and ook_weak on
-mismatch seeds, and `make datasheet` writes `doc/datasheet.md`
+mismatch seeds, `make count-error` runs the oscillation bench for the signed count error at
+the corners, at F codes 8 and 119 and on 20 seeds at slow, `make cosim-check` checks the
+logic's d_cosim wrapper in ngspice, and `make datasheet` writes `doc/datasheet.md`
 and its plots from the last `signoff run` of the channel.
 
 ## Layout of the project
