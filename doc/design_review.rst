@@ -1035,8 +1035,8 @@ OOK eye and carrier, the receive sink); they are not built yet and stand open in
        searches changed (`signoff sim` at tt, 2026-12-26). The calibration runs keep their
        66-point grid (about 1.5 s of operating point a point, 562 Newton iterations of gmin
        stepping on 4040 equations) and the model's 578 us at 1 ns steps. The clean-clone CI
-       run of 2026-12-26 took 73 minutes (88 on 2026-12-25), above the plan's 60 (ci-time in
-       `signoff/pending`).
+       runs of 2026-12-26 took 73 and 76 minutes (88 on 2026-12-25), above the plan's 60
+       (ci-time in `signoff/pending`).
    * - N1
      - serious
      - The coarse count resolves about two F codes and keeps a bit at or below the target, so

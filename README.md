@@ -403,10 +403,12 @@ The channel's run took 73 minutes. Its 23 calibration runs (254 to 285 CPU secon
 first, because the locked rows come first, and its longest bench, startup (2620 CPU seconds),
 began 21 minutes in and ended at 08:00; the planted faults run after every row and took 8
 minutes more, the model fault's three calibration runs two at a time. The drawn core ended at
-07:18 and the crossings at 07:47, beside the channel at nice 19. The previous CI run took 88
-minutes; the code searches' .ac sessions cut each trim from about 190 to about 50 to 70 CPU
-seconds. The plan's 60 minutes and the specification's 30 are not met (ci-time in
-`signoff/pending`).
+07:18 and the crossings at 07:47, beside the channel at nice 19. A second clean-clone run on the
+final commit of the same day (started 08:21) gave the same figures and verdicts and exited 0
+after 76 minutes: startup began 23 minutes in and the faults ended at 09:38. The CI run of
+2026-12-25 took 88 minutes; the code searches' .ac sessions cut each trim from about 190 to
+about 50 to 70 CPU seconds. The plan's 60 minutes and the specification's 30 are not met
+(ci-time in `signoff/pending`).
 
 On a fresh machine these two commands do all the set-up (a Python environment in
 `build/venv` and the logic's Icarus builds) and then run:
