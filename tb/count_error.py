@@ -60,14 +60,12 @@ def near_target(figures):
     return abs(figures["ac_peak_mhz"] * 1e6 / TARGET_HZ - 1) <= NEAR_TARGET
 
 
-def summary(label, errors, mean=None):
-    """Print the range of a group's errors and their mean, or their distance from a given mean."""
+def summary(label, errors, mean):
+    """Print the range of a group's errors, their mean and their distance from the corners' mean."""
     own = sum(errors) / len(errors)
-    line = (f"# {label}, {len(errors)} runs: signed error {min(errors):.3f} to {max(errors):.3f}%, "
-            f"mean {own:.3f}%")
-    if mean is not None:
-        line += f", largest distance from the corners' mean {max(abs(e - mean) for e in errors):.3f}%"
-    print(line)
+    print(f"# {label}, {len(errors)} runs: signed error {min(errors):.3f} to {max(errors):.3f}%, "
+          f"mean {own:.3f}%, largest distance from the corners' mean "
+          f"{max(abs(error - mean) for error in errors):.3f}%")
 
 
 def main(folders):

@@ -13,7 +13,7 @@ import ook  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "doc/datasheet.py"
 CORNERS = ("tt", "slow", "fast")
-PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
+PATTERN = ook.PATTERN
 
 
 def write_grid(folder, f0_scale):
