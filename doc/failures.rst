@@ -544,6 +544,11 @@ started. The earlier descent from a running oscillation left the codes unchanged
 carrier. The operating condition stands: the mixer must be quiet while calibration runs. No
 repair has been tried.
 
+With every frequency bit counted at full Q (run of 2026-12-26, fine target 637) the carrier
+no longer moves an F code, but the search from below still ends 5 codes low at tt and 6 at
+fast (Q codes 23 and 29, extracted Q 13.6 and 12.8, below 15) and on the same codes at slow.
+The operating condition still stands, and no repair has been tried.
+
 Slicer offset under mismatch
 ----------------------------
 
@@ -714,3 +719,22 @@ spread under mismatch has not been found. A count nearer the backed-off code, or
 clamp whose amplitude depends less on the core's mismatch, are the next things to try; each
 changes the plan's calibration sequence and needs its review first. cal_f0_model_mismatch
 and the budget stay open in `signoff/pending`.
+
+Oscillation bench failed at a given F code
+------------------------------------------
+
+`make count-error` runs the oscillation bench at F codes 8 and 119 as well as at the trimmed
+code. At F code 119 at fast the .ac peak lies at 29.55 MHz with Q 16.7, so the band f0 +/- f0/Q
+over which the mixer noise is sized reached 31.3 MHz, past the fixed .noise sweep of 10 to 30
+MHz, and the bench stopped with "band lies outside the sweep" (run of 2026-12-26). At a given F
+code the sweep now reaches from at most 0.8 f0 to at least 1.2 f0; at the trimmed codes it is
+unchanged, and the F code 119 runs were made again at all three corners.
+
+Datasheet sampled the OOK record at a stale start
+-------------------------------------------------
+
+The datasheet script kept its own copy of the OOK bench's timing, with the pattern starting at
+4 us, after the bench had moved it to 13 us for the load from reset. The datasheet generated
+from the clean-clone CI run of 2026-12-26 therefore showed 5 bit errors at tt under the OOK
+figure, where the bench itself read none. The script now imports the pattern and its timing
+from the bench, and so does its test.

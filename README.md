@@ -315,7 +315,7 @@ Each wait for the analog is set against a time measured on the transistor slice 
 detector and slicer by the `logic_waits` bench, and the project's rows stop_margin and
 settle_margin hold each wait at twice that time or more:
 
-| wait | logic | measured (logic_waits, schematic blocks and extracted core) | margin |
+| wait | logic | measured in the clean-clone CI run of 2026-12-26 06:55 (schematic blocks and extracted core) | margin |
 |---|---|---|---|
 | start | 128 cycles (16 us), then osc_det high for 16 | bias currents within 5% of final before vdd reaches 90% (bias_startup); full-Q start-up from a 1 mV step 0.175 to 0.275 us (oscillation) | over 50 |
 | stop | osc_det must fall within 40 - 8 - 2 = 30 cycles (3.75 us) | from q_code 0 at threshold + 1 until osc_det last falls: 0.776, 0.872 and 0.649 us at tt, slow and fast, 0.708 to 0.785 us at the five crossings | 4.3 to 5.8 |
