@@ -216,25 +216,68 @@ SESSION_LINES = 20000
 SESSION_RUNS = 2000
 
 
+# Each .ac of a session starts its operating point from one solution of the slice, the deck's
+# own at its codes, given whole as .nodeset. From there ngspice's direct Newton converges in
+# about 17 iterations, where gmin stepping from the deck's four guesses took 420 to 700 (4040
+# equations, tt). Newton stops within reltol of the solution, which at 1e-4 left node
+# voltages up to 75 uV apart between the two starts and .ac magnitudes up to 0.3% apart near
+# the Q threshold; at reltol 1e-6 and vntol 1e-8 both starts gave the same point within 8 nV
+# and the .ac within 4e-7, and 6e-7 from the gmin-stepping runs at the bench's own tolerance
+# (F 24 Q 40 and F 64 Q 32 at tt, hand runs of 2026-12-26). An .ac run's tolerance serves
+# its operating point alone.
+START_OPTIONS = ".option reltol=1e-6 vntol=1e-8"
+NODE = re.compile(r"^\s*\d+\s+(v\((?P<name>[^)#]+)\))\s+voltage\s*$")
+
+
+def start_deck(deck, raw):
+    """The deck with its guesses replaced by the whole solution written in raw."""
+    text = raw.read_text() if raw.exists() else ""
+    head, _, values = text.partition("\nValues:\n")
+    numbers = values.split()
+    if not head or not numbers:
+        raise BenchError(f"{raw.name} holds no operating point")
+    # an ascii raw file of one point: the point's index, then one value a variable
+    variables = [line for line in head.split("\nVariables:\n", 1)[-1].splitlines() if line.strip()]
+    if len(numbers) != len(variables) + 1:
+        raise BenchError(f"{raw.name} holds {len(numbers) - 1} values for {len(variables)} variables")
+    guesses = [f".nodeset v({match['name']})={float(value):.12g}"
+               for line, value in zip(variables, numbers[1:]) if (match := NODE.match(line))]
+    if not guesses:
+        raise BenchError(f"{raw.name} names no node")
+    kept = [line for line in deck.splitlines() if not line.lower().startswith((".nodeset", ".option noopiter"))]
+    at = kept.index(".control")
+    return "\n".join(kept[:at] + [START_OPTIONS] + guesses + kept[at:]) + "\n"
+
+
 class AcSession:
     """One ngspice process that parses the slice once and then runs .ac at any codes.
 
-    Every .ac finds its operating point from the same start, whatever ran before it, so a
-    response is kept and reused (at tt the responses matched those of separate batch runs bit
-    for bit).
+    Every .ac starts its operating point from the same solution, whatever ran before it, so a
+    response is kept and reused.
     """
 
     def __init__(self, run, tag, deck, key=None):
         self.folder, self.tag, self.vdd, self.key = run.folder, tag, run.vdd, key
         self.runs, self.batches, self.responses = 0, 0, {}
-        self.pending = b""
         self.log_path = self.folder / f"{tag}.log"
-        (self.folder / f"{tag}.sp").write_text(deck)
         self.log = self.log_path.open("w")
-        self.process = subprocess.Popen([NGSPICE, "-p", f"{tag}.sp"], cwd=self.folder,
+        # the deck's own operating point at its codes, by its own method and options
+        self.start(f"{tag}_op", deck)
+        raw = self.folder / f"{tag}_op.raw"
+        raw.unlink(missing_ok=True)
+        self.batch(["set filetype=ascii", "op", f"write {raw.name}", "destroy all"])
+        self.quit()
+        # then every .ac from that point
+        self.start(tag, start_deck(deck, raw))
+
+    def start(self, name, deck):
+        """An ngspice process that has read the deck and run its .control section."""
+        self.pending = b""
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log.write(f"* {name}.sp\n")
+        self.process = subprocess.Popen([NGSPICE, "-p", f"{name}.sp"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
-        # wait until the deck is read and its .control section has run
         self.batch([])
 
     def fail(self, reason):
@@ -309,7 +352,7 @@ class AcSession:
         self.responses[key] = (data[:, 0], data[:, 1], data[:, 2])
         return self.responses[key]
 
-    def close(self):
+    def quit(self):
         """Quit ngspice and check its last words."""
         try:
             rest, _ = self.process.communicate(b"quit\n", timeout=SESSION_TIMEOUT)
@@ -317,12 +360,17 @@ class AcSession:
             self.fail(f"no exit within {SESSION_TIMEOUT} s of quit")
         text = (self.pending + rest).decode(errors="replace")
         self.log.write(text)
-        self.log.close()
-        _SESSIONS.pop(self.key, None)
         bad = FAILURE.search(text)
         if self.process.returncode != 0 or bad:
             reason = bad.group(0) if bad else f"exit {self.process.returncode}"
+            self.log.close()
+            _SESSIONS.pop(self.key, None)
             raise BenchError(f"ngspice session {self.tag} failed ({reason}); see {self.log_path}")
+
+    def close(self):
+        self.quit()
+        self.log.close()
+        _SESSIONS.pop(self.key, None)
 
 
 _SESSIONS = {}
