@@ -53,10 +53,10 @@ CARRIER_DB = os.environ.get("CALIBRATION_CARRIER_DB")
 VTH = float(os.environ.get("CALIBRATION_VTH_MV", channel.VTH * 1e3)) * 1e-3
 
 
-# The grid's operating points skip ngspice's first, direct Newton attempt, which never
-# converges on the slice and costs about 100 iterations before the gmin stepping that does.
-# Its points agreed with those of the direct attempt within 1e-12 relative at tt, so the
-# written grid and the fit were the same.
+# The grid session's first operating point, which every .ac then starts from, skips
+# ngspice's direct Newton attempt: from the deck's few guesses it never converges on the
+# slice and costs about 100 iterations before the gmin stepping that does. Its points agreed
+# with those of the direct attempt within 1e-12 relative at tt.
 GRID_OPTIONS = "noopiter"
 
 
