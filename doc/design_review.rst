@@ -1074,3 +1074,340 @@ OOK eye and carrier, the receive sink); they are not built yet and stand open in
      - Not built (a sink sized so that no such input leaves the core oscillating at the
        backed-off code).
      - Open: receive-sink in `signoff/pending`.
+
+Review of the stronger count clamp
+----------------------------------
+
+The proposal doubles the strong clamp's added sink (XMCs2 108u to 216u, XMCsw 36u to 72u) so
+that the full-Q oscillation settles near 0.27 V instead of 0.45 V, keeps the receive sink, and
+derives the fine target again from `make count-error`. It was read against the specification,
+the plan's Operation, Filter core, Budgets, Logic and Verification sections, the plan's review,
+the design failures note "Count at full Q spreads beyond its budget under mismatch", the C5
+rows above, the core and filter rail netlists, the calibration logic's constants and clamp_en,
+the oscillation, calibration and count-error benches, the README's results tables and the
+hand-run records behind the proposal. Operating points of the calibration bench's slice deck
+(extracted core, F code 64, q_code 127, clamp on and off) were run at tt, slow, fast and at
+ss, 85 C, 3.0 V with bcs passives, for 108u with 36u, 216u with 72u and 216u with 36u. The
+amplitude of one hand-run record was checked for settling (268 mV from 0.38 us on, so the
+0.8 to 1.2 us window is settled). No transient, .ac or threshold search was run for this
+review, and the layout script, the model and the gain stage, limiter and detector netlists
+were not read in detail. Code shifts below are scaled from C5-1 and are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 47 40
+
+   * - id
+     - severity
+     - finding
+     - what the design must do
+   * - S1
+     - serious
+     - The follower's Vgs grows with the sink, so the clamp pair conducts more at rest. The
+       operating points put the clamp node 46, 35 and 59 mV lower at tt, slow and fast (0.584
+       to 0.538 V at tt), and each pair device's rest current rises from 173 to 901 nA, 99 to
+       494 nA and 195 to 1174 nA, five to six times. The 540 uA sink moved the Q threshold by
+       10, 7 and 11 codes (C5-1). Scaled, the doubled sink moves it by about 50, 35 and 65
+       codes, which leaves about 35, 55 and 15 codes below 127 at the corners' trimmed F codes,
+       and less at F code 119 and on seeds with a high threshold. The plan keeps full scale at
+       least 4% of gm3 (about 25 codes) above the threshold for start-up, and a core that starts
+       only just above its threshold is the condition that pulled the count by up to 14%. The
+       model has no rest damping, so no model row can show this, and strong_clamp_margin is only
+       printed. A failure note records that a larger sink with the follower scaled alongside
+       kept the amplitude near 660 mV, so part of the gain in the proposal may come from this
+       rest damping itself.
+     - Make strong_clamp_margin a row of the project's own (at least 25 codes) and run it at
+       every corner and crossing, at F codes 8 and 119 and on the 20 seeds, together with
+       osc_startup under the strong clamp. State in the plan how much of the lower amplitude
+       comes from the rest damping. If the margin fails, choose a smaller added sink or keep the
+       clamp node's rest voltage where the present sink puts it, and show the count spread
+       again.
+   * - S2
+     - serious
+     - The evidence is not the proposed circuit and not the figure that fails. The hand runs
+       kept XMCsw at 36u (about 21 mV at slow and 51 mV at fast with the doubled sink, and
+       7 to 10% less sink and 20 to 28% less rest current than with 72u), ran tt and F code 64
+       only, and took 7 of the 20 seeds. The shift was taken against the .ac pole at q_code 127,
+       but the fine target and osc_count use the .ac peak at the backed-off code. At tt the pole
+       at 127 (20.796 MHz) lies about 1.4% above that peak, and the gap follows each seed's
+       threshold, so a spread of 1.04 points against the pole does not yet give the calibrated
+       f0 spread.
+     - Change the core netlist, draw it with the layout script and pass the bpf_core sign-off
+       (DRC, LVS, extraction). Then run the calibration bench on the 20 seeds at tt
+       (cal_f0_model_mismatch), `make calibration-mismatch` at fast and `make count-error`, and
+       report the spread against the peak at the backed-off code.
+   * - S3
+     - serious
+     - At ss, 85 C, 3.0 V with bcs passives the rail is already out of regulation while the
+       strong clamp is on. At F code 64 vddf is 2.858 V in receive, 2.796 V with the present
+       sink and 2.729 V with the doubled one, and the pass gate sits at 0.89, 0.77 and 0.70 V
+       against a floor of about 0.6 V. The count then runs at a rail up to 129 mV lower than
+       receive, where f0 follows the rail (supply_f0_shift 9.05% at this crossing). At tt, slow
+       and fast the DC drop only grows from 1.2 to 2.3, 0.9 to 1.7 and 1.6 to 3.0 mV, but the
+       pass gate at slow falls from 1.72 to 1.65 V, under the 1.8 V that the rail's sizing
+       note gives for 1.4 mA.
+     - Make rail_drop_mv a row of the project's own and run it, with osc_count, at every corner
+       and crossing. Run the rail's loop with the strong clamp on. If the crossing fails, take
+       the follower's drain, or a second follower that carries the added sink, to vdd so that
+       the count current leaves the regulated rail. Correct the pass device's sizing note.
+   * - S4
+     - minor
+     - At tt the count would lie about 1.2% above the peak at the backed-off code (-0.15%
+       against the pole at 127, which sits about 1.4% above it). FINE_TARGET then moves from
+       637 to about 648, and the uncorrected coarse target of 80 carries about two F codes of
+       bias on top of its own resolution, inside the fine search's 8 codes but with less room.
+       The F-code dependence (+2.1% at F code 8, down to -5.3% at F code 119, and -0.055% a code
+       on the slow seeds) was not measured at the new amplitude.
+     - Derive FINE_TARGET from `make count-error` with its derivation in the logic's comment.
+       Correct the coarse target by the same mean or show that the fine search still reaches
+       the nearest code, with logic_bench's tone cases at the new target. Report the slope of
+       the count error over the seeds' trimmed F codes.
+   * - S5
+     - note
+     - At 0.27 V and 30 dB of gain the gain stage is still driven far past its output swing, so
+       the limiter, the counter and osc_det see the same drive. The injected noise rises 4.4 dB
+       against the amplitude, and the phase walk over a 128-cycle window is estimated below
+       0.01%, far under one count in 640. The hand runs took zero crossings of node 2 over 0.4 us, not
+       limiter edges over 16 us.
+     - Take the count through the limiter in the oscillation bench, and run the startup bench,
+       whose coarse search counts on transistors.
+   * - S6
+     - minor
+     - XMCsw at 72u keeps the drop at 18.5, 11.5 and 28 mV at tt, slow and fast, and the sink
+       reads 0.99 mA at tt. The mirror's accuracy is set by its 2u/2u diode and does not change
+       with the ratio. XMCs2 doubles the gate capacitance on the shared mirror gate, so the
+       kick at clamp_en's edges onto the receive sink doubles, and the hand runs kept the
+       4.91u fingers' diffusion areas on 9.82u fingers.
+     - Draw XMCs2 from the script with its own fingers, interdigitated with XMCd and XMCs1 and
+       with substrate ties. Show q_loop_stable with the release 125 ns after the code at every
+       corner. Correct the sink comment in the core netlist.
+   * - S7
+     - minor
+     - The slice's supply current with the strong clamp on rises by 0.47 to 0.95 mA at tt, 0.34
+       to 0.67 mA at slow and 0.66 to 1.34 mA at fast over receive, about 1.6 mW more at tt
+       while the logic counts. The power row is taken in receive and does not move.
+     - Give the supply current during the count in the README and the datasheet.
+   * - S8
+     - note
+     - The stop and settling waits are timed from threshold + 1 under the receive clamp, and
+       the clamp releases one cycle after q_code leaves 127, so STOP_CYCLES and DONE_WAIT do not
+       depend on the strong clamp. START_WAIT (16 us) covers a start-up several times slower.
+       With 15 codes of excess the amplitude settles with a time constant of about 0.2 us
+       after an F step, inside SETTLE_CYCLES.
+     - Nothing beyond S1. Keep the logic_waits figures from the next CI run.
+   * - S9
+     - note
+     - Receive does not change. XMCs1 and the follower keep their size, the switch is off, and
+       XMCs2 adds only drain capacitance beside the clamp node's 2.7 pF and some leakage.
+     - Read dynamic_range, the Q against level sweep and the OOK rows from the next CI run. A
+       change there points at the layout.
+   * - S10
+     - minor
+     - The plan's Operation and Filter core sections give 0.45 V, and the Filter core section
+       says that the strong clamp's amplitude must not move. The Budgets row on the calibrated
+       f0 error quotes osc_count at the old amplitude. The datasheet, the README, the
+       FINE_TARGET comment, the failure note and the C5 rows quote 445 mV, 540 uA or the
+       10-code shift.
+     - Give the new amplitude in the plan, and replace the rule with one that re-derives the
+       fine target from `make count-error` whenever the strong clamp changes, keeping the rule
+       on follower width added for the receive sink. Update the other texts in the same change.
+   * - S11
+     - note
+     - Rows that can move: osc_startup, osc_count, q_loop_stable, node 1 peak, cal_f0_model,
+       cal_peak, model_agreement, cal_f0_model_mismatch and startup_tuning, and the printed
+       count error, strong_clamp_margin and rail_drop_mv.
+     - Re-run the bpf_core sign-off, the oscillation bench at every corner and crossing,
+       `make count-error`, the calibration bench at every corner, on the 20 seeds at tt, at fast
+       and at the crossings, startup, loops and logic_bench.
+
+The verdict is go with conditions, because S1 to S3 must be met on the drawn core before the
+fine target is fixed again.
+
+Review of the count at a lower Q code
+-------------------------------------
+
+The proposal counts every frequency bit (start, coarse and fine) at a fixed code COUNT_Q of
+96 or 80 in place of 127, with the strong clamp switched on by the logic's state for the
+whole frequency search, and leaves the circuit, the Q search, the stops, the back-off, the
+load and receive as they are. It was read against the specification, the plan's Operation,
+Filter core, Budgets and Verification sections, the plan's review, the design failures note
+"Count at full Q spreads beyond its budget under mismatch", the previous section, the core
+netlist's clamp, the calibration logic's constants, states and clamp_en, the oscillation,
+calibration, logic waits, startup and hold-below benches, the behavioural logic bench's
+clamp check, thresholds and channel model, the locked rows on the oscillation and the
+README's results tables. Short Python checks were run on the transient records behind the
+proposal (seven tt seeds, F code 64, q_code 127, 96 and 80): the amplitude in 0.1 us
+windows, the exponential growth rate during start-up, and its extrapolation to the code
+where growth stops. The count at q_code 127 was also taken again for all 21 parts of the
+20-seed calibration run at tt from that run's own records. No ngspice run, .ac search or
+threshold search was made for this review, so every code margin below is an estimate from
+these records. The layout script, the Verilog-A model beyond its clamp blend, and the gain
+stage, limiter and detector netlists were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 47 40
+
+   * - id
+     - severity
+     - finding
+     - what the design must do
+   * - P1
+     - serious
+     - COUNT_Q must clear the strong clamp's own threshold, which nothing bounds today. At
+       127 the margin came from the Q DAC row (threshold at most 100, full scale 4% above).
+       That row still allows a threshold of 100, above both candidates. The growth rates in
+       the records (about 30, 16 to 24 and 9 to 15 per us at 127, 96 and 80, roughly 0.43
+       per us a code) fall to zero at codes 47 to 60 on the seven seeds, 7 to 22 codes above
+       each receive threshold, against the 7 to 11 that the strong clamp's .ac threshold
+       gives at the nominal corners. Fast lies about 9 codes above tt (43 to 48 against 34
+       to 40), and seeds add up to about 10 codes (tt 26.5 to 46.2, slow 19 to 46), so the
+       worst fast seed is estimated at 69 to 80. That leaves 16 to 27 codes at 96 and none
+       to 11 at 80. The start and coarse search also visit F codes 4 to 124 and the fine
+       search 0 to 127, and the thresholds at F codes below 8 and above 119 are covered by
+       no row. A part without margin fails at the start or counts a dying oscillation.
+     - Add a row of the project's own, COUNT_Q less strong_clamp_threshold at least 16
+       codes (about 2.5% of gm3, a growth rate near 7 per us, start-up from noise under 1 us
+       and amplitude relaxation under 0.1 us), printed by the oscillation bench at every
+       corner and crossing, at F codes 0 and 127 as well as the trimmed code, and on 20
+       seeds at fast and at slow. Extend q_tracking to F codes 0 and 127. Choose COUNT_Q as
+       the lowest code that keeps this margin at the worst measured case, and give the
+       datasheet the highest threshold that the logic can calibrate.
+   * - P2
+     - serious
+     - The accuracy is not shown on the row that fails, and 96 is marginal on it. The seven
+       seeds are the two ends of the 21 parts' range at 127 (seed 8 at -2.61% and seed 17 at
+       -0.13%), so their range, not their sigma, stands for the tt seeds. Today the model's
+       error follows the fine target's correction less the seed's count shift within about
+       0.17%. With a target re-derived at the new code, the worst seed comes out near 1.1 to
+       1.45% at 96 (range 1.52, already beyond the plan's 0.7% spread about the mean) and
+       near 0.8 to 1.0% at 80 (range 0.98), depending on where the corners' mean lands. The
+       hand runs counted zero crossings of node 2 over 0.4 us, took the backed-off code's f0
+       from the 8-code .ac grid, and ran tt only. At slow the seeds' spread at 127 was twice
+       tt's (sigma 1.19%, -3.52 to +0.81%) and was not run.
+     - Run the calibration bench on the 20 seeds at tt at the chosen code
+       (cal_f0_model_mismatch), `make calibration-mismatch` at fast, and `make count-error`
+       with its 20 slow seeds, all counting limiter edges. Show the whole spread of the count
+       about the fine target's correction within the plan's 0.7%, or give the budget that
+       the rows do meet inside the specification's 1.5%.
+   * - P3
+     - serious
+     - clamp_en follows q_code == 127 today, so by state it is a new decode, and the present
+       sequence differs from the proposal in one place. The Q descent keeps q_code at 127
+       for its first 32 cycles, so the strong clamp stays on for the first look. With the
+       clamp by state and the code at COUNT_Q, the Q search and the descent can no longer
+       meet the strong clamp through their code, and the guard at 126 in the Q search
+       becomes a plain range check.
+     - Drive clamp_en from lim_en and the start, settle, count and read states only, with
+       the same one-cycle lag for every edge, and off in every Q, stop, load, apply, idle
+       and boot state. Release it on entry to the Q descent. Change the Q search's comment
+       and logic_bench's clamp check to the state rule, and add a case in which a start
+       edge during the Q search turns it on again.
+   * - P4
+     - note
+     - No rule of the Operation section is broken. The start raises q_code from 0 to
+       COUNT_Q, the search never moves q_code, and a restart raises it to COUNT_Q. The
+       descent steps down from a running oscillation as it does today, only to reach a code
+       below the threshold, and a stop at q_code 0 follows. On entry to the descent the
+       oscillation passes from the strong to the receive clamp and grows, so osc_det stays
+       high. The rule on counts just above the threshold now concerns the strong clamp's
+       threshold, which P1 covers. The records show the squared amplitude falling about
+       linearly with the code (nominal 445, 352 and 296 mV), so no jump like the receive
+       clamp's was seen down to 80.
+     - State in the plan that the count lies at least the margin of P1 above the strong
+       clamp's threshold, and that the descent starts from COUNT_Q with the receive clamp.
+   * - P5
+     - minor
+     - Start-up is slower. In the records the amplitude is within 10% of its settled value
+       about 0.25 us after the kick at 127, 0.35 to 0.55 us at 96 and 0.45 to 0.75 us at 80.
+       At 80 seeds 17 and 19 reach 226 of 228 mV and 243 of 245 mV only at 0.8 to 0.9 us,
+       so the calibration bench's window from 0.8 to 1.2 us starts at the end of start-up
+       on the highest tt thresholds and would read a growing oscillation at fast. The
+       logic's own waits keep ample room (START_TIMEOUT 128 us, 2 us of settling after each
+       F step against an amplitude time constant near 1/(2 x growth rate)).
+     - Move the calibration bench's strong window later (for example 1.6 to 2.0 us, with
+       the release after it) and fail the fit unless the window's two halves agree in
+       amplitude within 1%. Print the start-up at COUNT_Q at every corner, crossing and
+       worst seed, and quote it in the START_WAIT comment and the README's waits table.
+   * - P6
+     - minor
+     - The locked osc_startup row is taken at the full Q code and q_loop_stable is the
+       ring-down of the full-Q oscillation, so both stay at 127. osc_count's locked text
+       names no Q code and can follow the logic's count condition. The oscillation bench
+       now has one transient from rest at 127 for all of them.
+     - Keep the 127 transient for start-up, node 1's peak and the ring-down, add a
+       transient from rest at COUNT_Q under the strong clamp for osc_count and the signed
+       error, and keep printing the count at 127. Record the bench's added CPU time (about
+       two fifths of its 385 s) in CI and in `make count-error`. Correct the crossings
+       configuration's "counted full-Q frequency".
+   * - P7
+     - minor
+     - The calibration bench takes the damping at F code 64 and q_code 127 from its .ac
+       grid for both limit fits. The grid has code 80 but not 96. The model's strong clamp
+       only lowers its limit and has no rest damping, so it misses the 7 to 22 codes of
+       shift. At 127 that was under a quarter of the excess over the receive threshold,
+       at 96 it is up to about 40% and at 80 up to about 50%, so the model's amplitude away
+       from F code 64 and its start-up at COUNT_Q lose accuracy.
+     - Take COUNT_Q from the logic's source in every bench, put it on the grid, fit both
+       limits at its damping, and show model_agreement and cal_f0_model at every corner and
+       crossing. Give the model the strong clamp's threshold shift if the trimmed codes at
+       slow and fast (55 and 42) disagree with the transistors.
+   * - P8
+     - minor
+     - The fine target moves. On the same deck the tt nominal count lies -0.56% at 96 and
+       -0.38% at 80 against -1.18% at 127, so FINE_TARGET rises by one to three counts. The
+       coarse target of 80 then carries under half a count of bias, and the fine search's 8
+       codes below the coarse result keep their room.
+     - Derive FINE_TARGET from `make count-error` at COUNT_Q with the derivation in the
+       logic's comment, keep COARSE_TARGET at 80 with its reason stated, and run
+       logic_bench's tone cases at the new target.
+   * - P9
+     - minor
+     - The F-code dependence at the new code is unknown. At 127 the error ran from +2.1%
+       at F code 8 to -1.7 to -5.3% at F code 119 and fell about 0.055% a code over the
+       slow seeds' trimmed codes (36 to 75), about 2.1 points on its own. The correlation of
+       0.05 with the F code at tt says nothing about the slope, because the tt seeds' trimmed
+       codes hardly differ. If the slope scales with the squared amplitude, as the pull does,
+       it falls to about 0.6 of today's at 96 and 0.45 at 80, which would still use most of
+       the 0.7% at slow.
+     - Report the slope of the signed error over the slow seeds' trimmed codes and at F
+       codes 8 and 119 from `make count-error` at COUNT_Q, and count it in the spread of P2.
+   * - P10
+     - minor
+     - Benches and the logic bench carry 127 as the count condition: logic_bench's
+       thresholds of 28, 64 and 100 (100 lies above both candidates), its channel model's
+       full-Q shift, its restart check and its full-Q fail case, the startup bench's check
+       that q_code stays at 127, and the opening code of hold-below and logic waits. The
+       stop and hold figures are taken from threshold + 1 and + 3 under the receive clamp
+       and do not depend on COUNT_Q. The descent becomes shorter by up to (127 - COUNT_Q) x
+       32 cycles, 124 us at 96.
+     - Move logic_bench's thresholds into the new range, add a case whose threshold lies
+       above COUNT_Q and must fail at the start time-out, and give the descent's length as
+       COUNT_Q x 32. Follow COUNT_Q in startup, hold-below and logic waits, then re-run
+       logic_bench, logic_reset, the flow, the oscillation bench at every corner and
+       crossing, `make count-error`, the calibration bench at every corner, on 20 seeds at
+       tt and fast and at the crossings, logic waits, hold-below and startup.
+   * - P11
+     - note
+     - The circuit does not change, so the strong sink, the rail's drop during the count
+       and the supply current while the logic counts stay as the previous section found
+       them, and receive, the dynamic range and the OOK rows are untouched.
+     - Nothing beyond reading those rows from the next CI run.
+   * - P12
+     - minor
+     - The plan ties the count to 127 in the Operation text and table (start, coarse,
+       fine, the descent's 127 x 32), in the Filter core section (the strong clamp while
+       q_code is 127, near 0.45 V), in the Budgets rows on the calibrated f0 error and the
+       Q DAC, and in the Verification table (oscillation, calibration, startup). The core
+       netlist's sink comment, the FINE_TARGET comment, the README, the datasheet and the
+       failure note say the same.
+     - Write in the plan that the logic counts every frequency bit at q_code COUNT_Q under
+       the strong clamp, which it switches on in the start and frequency-search states only,
+       and that COUNT_Q lies at least the margin of P1 above the strong clamp's threshold at
+       every corner, crossing, seed and F code. Give the new amplitude, keep full scale 4%
+       above the receive threshold for the start-up row, and name the count condition in
+       the budget and Verification rows. Update the other texts in the same change.
+
+The verdict is go with conditions, with COUNT_Q 96, because 80 is estimated to lose its
+margin above the strong clamp's threshold at fast while 96 must still show P1's margin and
+the 20-seed model row of P2 before the fine target is fixed again.
