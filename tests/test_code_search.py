@@ -262,6 +262,10 @@ for line in sys.stdin:
         np.savetxt(words[1], np.column_stack([freq, freq * 0 + 1, freq * 0]))
         if mode == "error":
             print("Error: no such vector h", flush=True)
+    elif words[0] == "write":
+        with open(words[1], "w") as raw:
+            raw.write("Title: fake\\nNo. Variables: 2\\nNo. Points: 1\\nVariables:\\n"
+                      "\\t0\\tv(outp)\\tvoltage\\n\\t1\\ti(vdd)\\tcurrent\\nValues:\\n 0\\t1.15\\n\\t-0.002\\n")
     elif words[0] == "quit":
         sys.exit(0)
     else:
@@ -301,6 +305,10 @@ def test_a_session_runs_keeps_and_logs_each_code(monkeypatch, tmp_path):
     log = (tmp_path / "slice_ac.log").read_text()
     assert "* a: F code 61, Q code 0 into slice_ac_1.txt" in log
     assert "alter Vf0 dc = 0" in log and "alter Vf2 dc = 3.3" in log
+    # every .ac starts from the first operating point, given whole as .nodeset
+    deck = (tmp_path / "slice_ac.sp").read_text()
+    assert ".nodeset v(outp)=1.15" in deck and "i(vdd)" not in deck
+    assert deck.count(".nodeset") == 1 and benchlib.START_OPTIONS in deck
 
 
 @pytest.mark.parametrize("mode", ["exit", "hang", "flood", "error"])
