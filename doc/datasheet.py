@@ -513,31 +513,32 @@ MODES = """\
 
 Calibration runs after reset and on every rising edge of start. A start during calibration
 restarts it. In reset, before the first calibration and after fail, q_code rests at 0, where
-the filter core cannot oscillate. Calibration sets q_code to 127 with the strong clamp on, so
-the core oscillates near 0.45 V, sets f_code to 64 and turns the limiter on. While the limiter
+the filter core cannot oscillate. Calibration sets q_code to the count code, 96, with the
+strong clamp on, so the core oscillates near 0.35 V, sets f_code to 64 and turns the limiter
+on. While the limiter
 is on, the slicer compares the envelope with an internal level of vdd / 41 (about 80 mV) in
 place of vth. The logic waits 128 reference cycles, then until the slicer has reported the
 oscillation for 16 cycles, and raises fail if it has not within 1024 cycles.
 
-Every frequency bit is counted at q_code 127 under the strong clamp: bits 6 to 2 with 16-cycle
+Every frequency bit is counted at q_code 96 under the strong clamp: bits 6 to 2 with 16-cycle
 counts of both limiter edges against 80, then, from 8 codes below the coarse result, bits of 8,
 4, 2 and 1 and the codes c and c + 1 with 128-cycle counts against the fine target, keeping the
 closer of the last two. The fine target is 640 corrected by the mean shift of the counted
 frequency against the filter's small-signal peak at the backed-off code, measured on the
-transistor slice. The logic then lowers q_code one code every 32 cycles until the oscillation
-stops, stops the core at q_code 0 for 40 cycles, and raises q_code again from the code where
+transistor slice. The logic then turns the strong clamp off and lowers q_code one code every
+32 cycles until the oscillation stops, stops the core at q_code 0 for 40 cycles, and raises q_code again from the code where
 the descent stopped, one code every 128 cycles, until the oscillation starts from rest and the
 slicer reports it over all of the last 64 cycles of a step. The code below that one is the Q
 threshold. The logic stops the core again for 40 cycles, sets q_code to the threshold less the
-value on backoff, turns the limiter and the strong clamp off and asserts done 32 cycles later.
+value on backoff, turns the limiter off and asserts done 32 cycles later.
 With backoff at 10, as in every testbench, Q settles near 20. Each stop is at least twice the
 time from q_code 0 to the slicer's release measured on the transistor slice at every corner,
 and the 32 cycles before done far exceed the detector's settling there. On the logic's own
-bench, with its behavioural channel (`make logic-bench`), calibration takes 2638 to 4942
-reference cycles (330 to 618 us) with the threshold between codes 100 and 28, and up to 8142
-cycles (about 1 ms) when the oscillation holds 20 codes below the threshold.
+bench, with its behavioural channel (`make logic-bench`), calibration takes 2286 to 3950
+reference cycles (286 to 494 us) with the threshold between codes 80 and 28, and up to 7150
+cycles (about 0.9 ms) when the oscillation holds 20 codes below the threshold.
 
-fail is asserted instead of done when the core does not oscillate at full Q, when a count
+fail is asserted instead of done when the core does not oscillate at the count code, when a count
 falls below half its target, when the frequency search ends at code 0 or 127, when the threshold lies below backoff, when a code would step
 past 127, or when the core still oscillates at the end of the stop before the back-off. Read
 f_code and q_code after done and store them if you want to use load later.
@@ -565,14 +566,14 @@ noise or miss a weak burst. This is an open item of the design.
 CONDITION = """\
 Your SoC must keep the mixer quiet (LO off) while calibration runs. The slicer doubles as the
 oscillation detector, so a strong in-band signal holds it high below the Q threshold, and it
-pulls the frequency of the full-Q oscillation that the logic counts. Both would leave the
+pulls the frequency of the oscillation that the logic counts. Both would leave the
 channel with wrong codes. The mixer's own noise is enough to start the oscillation.
 
 A steady 20 MHz carrier 15 dB above the output noise (the weak OOK level) shows the effect on
 the model (`make calibration-carrier`, run of 2026-12-26 at tt, slow and fast, model fitted to
 the extracted core, not the sign-off run). The calibration ended with done at every corner and
-on the same F codes as without the carrier, because the frequency is counted at full Q, far
-above the carrier. The Q search from below ended 5 codes low at tt and 6 at fast, with Q 13.6
+on the same F codes as without the carrier, because the frequency was counted at q_code 127,
+far above the carrier. That run predates the count at q_code 96 and was not repeated. The Q search from below ended 5 codes low at tt and 6 at fast, with Q 13.6
 and 12.8, below the specified 15, and on the same codes at slow. Near the threshold the
 filter's Q is high, and the search reads the carrier's steady response as an oscillation that
 has started.

@@ -28,6 +28,12 @@ module eggwake_cal (
 
   // Codes and sequence timing in reference cycles
   localparam int CODE_MAX        = 127;
+  // Every frequency bit is counted at COUNT_Q under the strong clamp. At 127 the oscillation
+  // runs near 0.45 V, far from sinusoidal, and its count spread under mismatch; at 96 it runs
+  // near 0.35 V and the spread falls to about 0.6 of that (design review of the count at a
+  // lower Q code). COUNT_Q must stay at least 16 codes above the core's threshold with the
+  // strong clamp on, at every corner, crossing, seed and F code (oscillation bench).
+  localparam int COUNT_Q         = 96;
   localparam int F_START         = 64;
   localparam int BOOT_CYCLES     = 4;
   localparam int START_WAIT      = 128;
@@ -41,11 +47,11 @@ module eggwake_cal (
   localparam int COARSE_LAST     = 4;
   localparam int FINE_WINDOW     = 128;
   // Fine target: both limiter edges of 20 MHz over 128 cycles of 8 MHz give 640. The count is
-  // taken at q_code 127 under the strong clamp, and on the transistor slice it lies off the .ac
-  // peak at the backed-off code by -0.788, -1.064 and +0.503% at tt, slow and fast (osc_count
-  // with its sign, make count-error, 2026-12-26), so the target takes their mean, -0.450%:
-  // 640 x (1 - 0.00450) = 637.1.
-  localparam int FINE_TARGET     = 637;
+  // taken at COUNT_Q under the strong clamp, and on the transistor slice it lies off the .ac
+  // peak at the backed-off code by -0.076, -0.396 and +0.522% at tt, slow and fast (osc_count
+  // with its sign, make count-error, 2026-12-26), so the target takes their mean, +0.017%:
+  // 640 x (1 + 0.00017) = 640.1.
+  localparam int FINE_TARGET     = 640;
   localparam int FINE_BELOW      = 8;
   localparam int Q_COARSE_STEP   = 32;
   localparam int Q_COARSE_LOOK   = 8;
@@ -227,7 +233,7 @@ module eggwake_cal (
         state  <= S_START;
         timer  <= '0;
         f_code <= 7'(F_START);
-        q_code <= 7'(CODE_MAX);
+        q_code <= 7'(COUNT_Q);
         lim_en <= 1'b1;
       end else begin
         case (state)
@@ -238,7 +244,7 @@ module eggwake_cal (
                 state <= S_L_QUENCH;
               end else begin
                 state  <= S_START;
-                q_code <= 7'(CODE_MAX);
+                q_code <= 7'(COUNT_Q);
                 lim_en <= 1'b1;
               end
             end
@@ -256,7 +262,7 @@ module eggwake_cal (
               state  <= S_START;
               timer  <= '0;
               f_code <= 7'(F_START);
-              q_code <= 7'(CODE_MAX);
+              q_code <= 7'(COUNT_Q);
               lim_en <= 1'b1;
               done   <= 1'b0;
               fail   <= 1'b0;
@@ -376,8 +382,7 @@ module eggwake_cal (
             end
 
           // Step Q up slowly until the oscillation starts from rest
-          // The threshold is the code below the first one that starts. The search never
-          // steps onto code 127, where the strong clamp would take over.
+          // The threshold is the code below the first one that starts.
           S_Q_FINE:
             if (timer == TIMER_BITS'(Q_FINE_STEP - 1)) begin
               timer <= '0;
@@ -444,12 +449,13 @@ module eggwake_cal (
                        state == S_COUNT || state == S_READ);
     end
 
-  // Strengthen the core's clamp while the oscillation runs at full Q
-  // It follows the code one cycle late, so the Q descent and search see the receive-mode
+  // Strengthen the core's clamp while the frequency is searched
+  // It follows the state one cycle late, so the Q descent and search see the receive-mode
   // clamp, and the threshold found is the one that receive uses.
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) clamp_en <= 1'b0;
-    else          clamp_en <= lim_en && q_code == 7'(CODE_MAX);
+    else          clamp_en <= lim_en && (state == S_START || state == S_SETTLE ||
+                                         state == S_COUNT || state == S_READ);
 
   assign data       = osc_det & done;
   assign f_code_n   = ~f_code;

@@ -28,6 +28,29 @@ class BenchError(RuntimeError):
     pass
 
 
+def logic_localparams(text, names):
+    """Values of the logic's integer localparams, one line each."""
+    values = {}
+    for name in names:
+        mentions = [line for line in text.splitlines()
+                    if re.search(rf"\blocalparam\b.*\b{name}\b", line)]
+        if not mentions:
+            raise BenchError(f"no localparam {name} in the logic")
+        if len(mentions) > 1:
+            raise BenchError(f"localparam {name} is defined {len(mentions)} times")
+        match = re.fullmatch(rf"\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;\s*(//.*)?",
+                             mentions[0])
+        if not match:
+            raise BenchError(f"cannot read localparam {name}: {mentions[0].strip()!r}")
+        values[name] = int(match.group(1))
+    return values
+
+
+# the Q code at which the logic counts every frequency bit, under the strong clamp
+RTL = ROOT / "rtl" / "eggwake_cal.sv"
+COUNT_Q = logic_localparams(RTL.read_text(), ["COUNT_Q"])["COUNT_Q"]
+
+
 # d_cosim's Icarus shim reports a step that ngspice rejects after the logic has moved on.
 # A reversal far below a limiter half-period cannot reorder the logic's events, so reversals
 # up to COSIM_REVERSAL are reported and taken out of the failure check; longer ones fail.

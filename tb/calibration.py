@@ -18,15 +18,19 @@ MODEL = benchlib.ROOT / "build" / "model" / "eggwake_channel.osdi"
 # block grid of .ac runs
 # The Q codes are dense where the threshold lies at the corners and on mismatch seeds.
 GRID_F = [0, 24, 48, 64, 96, 127]
-GRID_Q = [0, 16, 24, 32, 40, 48, 56, 64, 80, 100, 127]
+# The count code is on the grid, for the damping at which the model's count is fitted.
+GRID_Q = sorted({0, 16, 24, 32, 40, 48, 56, 64, 80, benchlib.COUNT_Q, 127})
 GRID_SWEEP = dict(f_low=5e6, f_high=60e6, points=121, scale="dec")
 
-# full-Q transient at the start code: strong clamp, then the receive clamp
+# transient at the count code and the start's F code: strong clamp, then the receive clamp
 OSC_F_CODE = 64
 KICK_AT = 50e-9
 RELEASE_AT = 1.2e-6
 OSC_STOP = 2.2e-6
 STRONG_WINDOW = (0.8e-6, 1.2e-6)
+STRONG_MIDDLE = 1.0e-6
+# amplitude change allowed between the strong-clamp window's halves
+SETTLED = 0.03
 RECEIVE_WINDOW = (1.8e-6, 2.2e-6)
 
 # the model's calibration, reset released as in the startup bench
@@ -175,8 +179,8 @@ def model_codes(parameters):
     return f_code, q_code, threshold
 
 
-def full_q_transient(run, noise):
-    """Amplitude and counted frequency of the full-Q oscillation with each clamp strength."""
+def count_transient(run, noise):
+    """Amplitude and counted frequency of the oscillation at the count code, each clamp."""
     stimulus = mixer.step_sources(KICK_AT, 1e-3, noise)
     control = "\n".join([
         "save outp outn",
@@ -184,11 +188,20 @@ def full_q_transient(run, noise):
         "let out = v(outp) - v(outn)",
         "wrdata osc_tran.txt out"])
     run.ngspice("osc_tran", benchlib.slice_deck(
-        run, OSC_F_CODE, 127, stimulus, control, clamp=benchlib.clamp_step_source(run.vdd, RELEASE_AT)))
-    return oscillation_windows(run.folder / "osc_tran.txt", (STRONG_WINDOW, RECEIVE_WINDOW))
+        run, OSC_F_CODE, benchlib.COUNT_Q, stimulus, control,
+        clamp=benchlib.clamp_step_source(run.vdd, RELEASE_AT)))
+    # the strong-clamp window must hold a settled oscillation
+    path = run.folder / "osc_tran.txt"
+    data = np.loadtxt(path)
+    early, late = (measure.amplitude(data[:, 0], data[:, 1], start, stop) for start, stop in
+                   ((STRONG_WINDOW[0], STRONG_MIDDLE), (STRONG_MIDDLE, STRONG_WINDOW[1])))
+    if abs(late / early - 1) > SETTLED:
+        raise benchlib.BenchError(f"the oscillation at q_code {benchlib.COUNT_Q} moved from "
+                                  f"{early * 1e3:.0f} to {late * 1e3:.0f} mV in the strong-clamp window")
+    return oscillation_windows(path, STRONG_WINDOW, RECEIVE_WINDOW)
 
 
-def oscillation_windows(path, windows):
+def oscillation_windows(path, *windows):
     """(amplitude, frequency from the zero crossings) of a transient record in each window."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2:
@@ -200,7 +213,7 @@ def oscillation_windows(path, windows):
         edges = edges[(edges >= start) & (edges < stop)]
         if edges.size < 8:
             raise benchlib.BenchError(f"only {edges.size} zero crossings from {start * 1e6:.2f} "
-                                      f"to {stop * 1e6:.2f} us at full Q in {path.name}")
+                                      f"to {stop * 1e6:.2f} us in {path.name}")
         frequency = (edges.size - 1) / (2 * (edges[-1] - edges[0]))
         found.append((measure.amplitude(t, out, start, stop), frequency))
     return found
@@ -235,9 +248,9 @@ def code_lines(run, f_code, q_code):
     return lines
 
 
-def model_full_q(run, card, tag):
+def model_count(run, card, tag):
     """Amplitude and counted frequency of the model's oscillation at the count condition."""
-    lines = code_lines(run, OSC_F_CODE, 127) + [
+    lines = code_lines(run, OSC_F_CODE, benchlib.COUNT_Q) + [
         f"Vsp srcp 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} 0.5m)",
         f"Vsn srcn 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} -0.5m)",
         f"Vlim lim_en 0 {run.vddd:g}", f"Vclamp clamp_en 0 {run.vddd:g}",
@@ -245,12 +258,13 @@ def model_full_q(run, card, tag):
     control = "\n".join([f"tran {CAL_STEP} {STRONG_WINDOW[1]:g} 0 {CAL_STEP}",
                           "let out = v(outp) - v(outn)", f"wrdata {tag}.txt out"])
     run.ngspice(tag, model_deck(run, card, "\n".join(lines), control))
-    return oscillation_windows(run.folder / f"{tag}.txt", (STRONG_WINDOW,))[0]
+    return oscillation_windows(run.folder / f"{tag}.txt", STRONG_WINDOW)[0]
 
 
-# The full-Q oscillation is far from sinusoidal (damping near -0.55 at q_code 127), so the
-# describing-function limit and the kappa term alone miss its amplitude and frequency by a few
-# percent. Both are corrected on short model runs until the model matches the transistors.
+# The oscillation at the count code is far from sinusoidal (damping near -0.35 at q_code 96),
+# so the describing-function limit and the kappa term alone miss its amplitude and frequency
+# by a few percent. Both are corrected on short model runs until the model matches the
+# transistors.
 COUNT_FIT_RUNS = 6
 COUNT_FIT_FREQUENCY = 2e-4
 COUNT_FIT_AMPLITUDE = 0.01
@@ -260,7 +274,7 @@ def fit_count_condition(run, parameters, amplitude, frequency):
     """vlim_cal and kappa that give the transistors' amplitude and count under the strong clamp."""
     for attempt in range(COUNT_FIT_RUNS):
         card = fit.model_card("channel", parameters)
-        model_amplitude, model_frequency = model_full_q(run, card, f"model_full_q_{attempt}")
+        model_amplitude, model_frequency = model_count(run, card, f"model_count_{attempt}")
         benchlib.progress(f"model at the count condition: {model_amplitude * 1e3:.1f} mV at "
                           f"{model_frequency / 1e6:.4f} MHz, against {amplitude * 1e3:.1f} mV at "
                           f"{frequency / 1e6:.4f} MHz")
@@ -270,7 +284,7 @@ def fit_count_condition(run, parameters, amplitude, frequency):
         parameters["vlim_cal"] *= amplitude / model_amplitude
         pull = (1 + parameters["kappa"] * amplitude ** 2) * frequency / model_frequency
         parameters["kappa"] = (pull - 1) / amplitude ** 2
-    raise benchlib.BenchError(f"the model's full-Q oscillation did not meet the transistors' "
+    raise benchlib.BenchError(f"the model's oscillation at the count code did not meet the transistors' "
                               f"within {COUNT_FIT_RUNS} runs")
 
 
@@ -356,12 +370,12 @@ def body(run):
     f0_guess, damping_guess, _ = fit.evaluate(parameters, f_guess, q_guess)
     noise = mixer.input_noise(run, f_guess, q_guess, f0_guess, 1 / damping_guess, sweep=NOISE_SWEEP)
 
-    # large signal from the full-Q transient
-    (strong_amplitude, strong_f), (receive_amplitude, receive_f) = full_q_transient(run, noise)
+    # large signal from the transient at the count code
+    (strong_amplitude, strong_f), (receive_amplitude, receive_f) = count_transient(run, noise)
     table = {(row[0], row[1]): row for row in rows}
-    f0_full, damping_full = table[OSC_F_CODE, 127][2:4]
+    f0_full, damping_full = table[OSC_F_CODE, benchlib.COUNT_Q][2:4]
     shifts = [strong_f / f0_full - 1, receive_f / f0_full - 1]
-    # fit the pull at the count condition alone, q_code 127 under the strong clamp, because
+    # fit the pull at the count condition alone, the count code under the strong clamp, because
     # the logic counts nowhere else; the receive-clamp point only sets that clamp's limit
     parameters["kappa"] = fit.shift_fit([strong_amplitude], [shifts[0]])
     parameters["passive"] = fit.PASSIVE
@@ -380,7 +394,7 @@ def body(run):
     benchlib.progress(f"detector: {weak[1] * 1e3:.1f} mV from {weak[0] * 1e3:.2f} mV and "
                       f"{strong[1] * 1e3:.0f} mV from {strong[0] * 1e3:.0f} mV at the gain stage's "
                       f"input; stage swing {swing:.3f} V, squarer slope {nut * 1e3:.1f} mV")
-    benchlib.progress(f"full Q at F {OSC_F_CODE}: {strong_amplitude * 1e3:.0f} mV at "
+    benchlib.progress(f"q_code {benchlib.COUNT_Q} at F {OSC_F_CODE}: {strong_amplitude * 1e3:.0f} mV at "
                       f"{strong_f / 1e6:.3f} MHz (strong clamp), {receive_amplitude * 1e3:.0f} mV at "
                       f"{receive_f / 1e6:.3f} MHz (receive clamp), .ac {f0_full / 1e6:.3f} MHz")
     count_amplitude, count_frequency = fit_count_condition(run, parameters, strong_amplitude, strong_f)
@@ -409,12 +423,12 @@ def body(run):
     benchlib.figure("fail", found["fail"])
     benchlib.figure("end_us", found["end"] * 1e6)
     benchlib.figure("untrimmed_f0_mhz", table[64, 0][2] / 1e6)
-    benchlib.figure("full_q_mv", strong_amplitude * 1e3)
-    benchlib.figure("full_q_receive_mv", receive_amplitude * 1e3)
-    benchlib.figure("full_q_shift_pct", 100 * shifts[0])
-    benchlib.figure("full_q_receive_shift_pct", 100 * shifts[1])
-    benchlib.figure("model_full_q_mv", count_amplitude * 1e3)
-    benchlib.figure("model_full_q_mhz", count_frequency / 1e6)
+    benchlib.figure("count_mv", strong_amplitude * 1e3)
+    benchlib.figure("count_receive_mv", receive_amplitude * 1e3)
+    benchlib.figure("count_shift_pct", 100 * shifts[0])
+    benchlib.figure("count_receive_shift_pct", 100 * shifts[1])
+    benchlib.figure("model_count_mv", count_amplitude * 1e3)
+    benchlib.figure("model_count_mhz", count_frequency / 1e6)
     benchlib.figure("cal_level_mv", parameters["cal_level"] * 1e3)
     benchlib.figure("stage_swing_v", parameters["stage_swing"])
     benchlib.figure("squarer_nut_mv", parameters["squarer_nut"] * 1e3)

@@ -29,6 +29,7 @@ module channel_model (
   localparam int  CHATTER_PCT   = 50;
 
   // Case settings
+  real count_code = 127.0;
   real f_centre_code;
   real q_threshold;
   real large_signal_shift;
@@ -110,19 +111,24 @@ module channel_model (
     tone_delay_ns = ($unsigned($random(draw)) % 1000) / F_NOMINAL_MHZ;
   endtask
 
-  // Settled envelope squared at q_code 127, where the excess equals LIMIT_CODES A^2
+  // Take the logic's count code
+  task automatic set_count_code(input real code);
+    count_code = code;
+  endtask
+
+  // Settled envelope squared at the count code, where the excess equals LIMIT_CODES A^2
   function automatic real full_q_square(input real threshold);
-    return (127.0 - threshold + 0.5) / LIMIT_CODES;
+    return (count_code - threshold + 0.5) / LIMIT_CODES;
   endfunction
 
-  // Small-signal centre that puts the full-Q frequency at code on target_mhz
+  // Small-signal centre that puts the counted frequency at code on target_mhz
   function automatic real centre_for(input real code, input real target_mhz,
                                      input real threshold, input real shift);
     return code - (target_mhz / (F_NOMINAL_MHZ * (1.0 + shift * full_q_square(threshold)))
                    - 1.0) / F_STEP;
   endfunction
 
-  // Limiter frequency at q_code 127 and some F code, with the present settings
+  // Limiter frequency at the count code and some F code, with the present settings
   function automatic real full_q_mhz(input real code);
     return F_NOMINAL_MHZ * (1.0 + F_STEP * (code - f_centre_code))
                          * (1.0 + large_signal_shift * full_q_square(q_threshold));

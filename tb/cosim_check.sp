@@ -77,7 +77,7 @@ let half = supply / 2
 let errors = (abs(q_reset) gt 0.5) + (abs(q_stopped) gt 0.5)
 let errors = errors + (abs(f_loaded - 83) gt 0.5) + (abs(q_loaded - 44) gt 0.5) + (done_loaded lt half)
 let errors = errors + (f_complement gt half) + (data_before_done gt half) + (data_after_done lt half)
-let errors = errors + (abs(f_calibrating - 64) gt 0.5) + (abs(q_calibrating - 127) gt 0.5)
+let errors = errors + (abs(f_calibrating - 64) gt 0.5) + (abs(q_calibrating - 96) gt 0.5)
 let errors = errors + (lim_en_calibrating lt half) + (lim_en_n_calibrating gt half)
 let errors = errors + (done_calibrating gt half) + (data_calibrating gt half)
 let errors = errors + (clamp_loaded gt half) + (clamp_calibrating lt half) + (clamp_n_calibrating gt half)

@@ -28,6 +28,7 @@ module logic_bench;
   int clamp_cycles = 0;
   int reset_errors = 0;
   logic clamp_expected = 1'b0;
+  logic [6:0] clamp_code = 7'd0;
   int cycles = 0;
   int normal_shortest = CYCLE_LIMIT;
   int normal_longest = 0;
@@ -48,12 +49,17 @@ module logic_bench;
   always @(posedge clk_ref or posedge data)
     if (data && !done) data_errors = data_errors + 1;
 
-  // Watch the clamp: on one cycle after lim_en with q_code at 127, off otherwise
+  // Watch the clamp: on one cycle after lim_en in the start and the frequency search, and
+  // only at the count code, off otherwise
   always @(posedge clk_ref) begin
     #1;
     if (rst_n && clamp_en !== clamp_expected) clamp_errors = clamp_errors + 1;
+    if (clamp_en === 1'b1 && clamp_code != 7'(dut.COUNT_Q)) clamp_errors = clamp_errors + 1;
     if (clamp_en === 1'b1) clamp_cycles = clamp_cycles + 1;
-    clamp_expected = rst_n && lim_en === 1'b1 && q_code == 7'd127;
+    clamp_expected = rst_n && lim_en === 1'b1 &&
+                     (dut.state == dut.S_START || dut.state == dut.S_SETTLE ||
+                      dut.state == dut.S_COUNT || dut.state == dut.S_READ);
+    clamp_code = q_code;
   end
 
   // Watch reset: core at rest, limiter and clamp off, data low
@@ -115,7 +121,7 @@ module logic_bench;
           f_code_n == ~f_code && q_code_n == ~q_code && lim_en_n == ~lim_en &&
           clamp_en_n == ~clamp_en);
     check({name, " data low until done"}, data_errors == 0);
-    check({name, " clamp only at full Q"}, clamp_errors == 0);
+    check({name, " clamp only in the frequency search"}, clamp_errors == 0);
     check({name, " clamp off at the end"}, clamp_en === 1'b0);
     check({name, " core at rest in reset"}, reset_errors == 0);
     if (done) check({name, " data follows osc_det"}, data == osc_det);
@@ -139,7 +145,7 @@ module logic_bench;
     check({name, " f_code"}, int'(f_code) - f_expected <= 1 && f_expected - int'(f_code) <= 1);
     check({name, " q_code"}, int'(q_code) - q_expected <= 1 && q_expected - int'(q_code) <= 1);
     check({name, " lim_en off"}, lim_en === 1'b0);
-    check({name, " clamp on at full Q"}, clamp_cycles > 0);
+    check({name, " clamp on in the frequency search"}, clamp_cycles > 0);
     check_outputs(name);
     if (backoff >= 5'd2) check_quiet(name);
   endtask
@@ -292,7 +298,7 @@ module logic_bench;
   endtask
 
   real f_targets[5] = '{10.0, 40.3, 64.0, 90.6, 117.0};
-  int  thresholds[3] = '{28, 64, 100};
+  int  thresholds[3] = '{28, 64, 80};
   int  holds[4] = '{2, 4, 12, 20};
   real shift_targets[4] = '{62.0, 63.0, 64.0, 65.0};
 
@@ -301,6 +307,8 @@ module logic_bench;
     real f_target;
     real deadline_ns;
     string name;
+
+    channel.set_count_code(real'(dut.COUNT_Q));
 
     // Run normal calibrations over the F and Q ranges
     $display("normal calibration (fine target %0d counts, %0.4f MHz)", dut.FINE_TARGET,
@@ -335,7 +343,7 @@ module logic_bench;
       for (int eighth = 0; eighth <= 8; eighth++) begin
         f_target = 47.0 + eighth / 8.0;
         name     = $sformatf("tone_f%0.3f_seed%0d", f_target, seed);
-        reset_case(f_target, 120.0, 0.0, 0.0, 1'b1, 1'b0, 5'd10);
+        reset_case(f_target, 80.0, 0.0, 0.0, 1'b1, 1'b0, 5'd10);
         channel.set_tone_phase(1000 * seed + eighth);
         wait_end(elapsed);
         check_tone(name, f_target, elapsed);
@@ -345,7 +353,7 @@ module logic_bench;
     $display("back-off");
     run_pass("backoff_0", 64.0, 64, 0.0, 0.0, 5'd0);
     run_pass("backoff_20", 64.0, 64, 0.0, 0.0, 5'd20);
-    run_pass("backoff_31", 40.3, 100, 0.0, 0.0, 5'd31);
+    run_pass("backoff_31", 40.3, 80, 0.0, 0.0, 5'd31);
 
     // Start oscillating late
     $display("late oscillation");
@@ -410,6 +418,7 @@ module logic_bench;
     run_fail("no_oscillation", 64.0, 64, 1'b0, 1'b0, 5'd10);
     run_fail("backoff_above_threshold", 64.0, 28, 1'b1, 1'b0, 5'd31);
     run_fail("threshold_at_126", 64.0, 126, 1'b1, 1'b0, 5'd10);
+    run_fail("threshold_above_count_code", 64.0, dut.COUNT_Q + 1, 1'b1, 1'b0, 5'd10);
     run_fail("f_search_at_0", 0.2, 64, 1'b1, 1'b0, 5'd10);
     run_fail("f_search_at_127", 126.9, 64, 1'b1, 1'b0, 5'd10);
 
@@ -480,7 +489,7 @@ module logic_bench;
     $display("  restart at cycle %0d with f_code %0d q_code %0d", cycles, f_code, q_code);
     start = 1'b1;
     repeat (6) @(posedge clk_ref);
-    check("restart codes", f_code == 7'd64 && q_code == 7'd127 && lim_en === 1'b1 &&
+    check("restart codes", f_code == 7'd64 && q_code == 7'(dut.COUNT_Q) && lim_en === 1'b1 &&
                            done === 1'b0 && fail === 1'b0);
     start = 1'b0;
     wait_end(elapsed);

@@ -1,5 +1,4 @@
 # Logic waits on the transistor slice
-import re
 
 import numpy as np
 
@@ -8,7 +7,6 @@ import channel
 import measure
 import mixer
 
-RTL = benchlib.ROOT / "rtl" / "eggwake_cal.sv"
 WAITS = ("STOP_CYCLES", "STOP_LOOK", "DONE_WAIT")
 CYCLE = 125e-9
 # two flops of osc_det's synchroniser
@@ -17,7 +15,7 @@ WEAK_MARGIN_DB = 15
 SETTLE_BAND = 0.1
 
 # sequence of the calibration's end, then a load from reset
-# The full-Q oscillation settles about 0.2 us after the step, and at the receive clamp about
+# The oscillation at the count code has settled by START_AT, and at the receive clamp about
 # 0.7 us after the release. The back-off comes 3 us after q_code 0, which leaves room for a
 # stop of 2 us and 1 us more for the detector to reach its rest; a longer tail counts into the
 # back-off's settling. The weak burst's envelope settles within 1% about 1.8 us after its start.
@@ -29,7 +27,7 @@ RESET_AT = 6.4e-6
 LOAD_AT = 7.4e-6
 BURST_AT = 8.9e-6
 END = 10.9e-6
-# the logic releases the strong clamp one reference cycle after the code leaves 127
+# the logic releases the strong clamp one reference cycle after the count code
 CLAMP_LAG = CYCLE
 # rest before the burst and the settled burst, each over a whole number of 40 MHz ripples
 READ_WINDOW = 0.25e-6
@@ -68,27 +66,9 @@ Rlimoff limoff_src lim_off 1k
 """
 
 
-def localparams(text, names=WAITS):
-    """Values of the logic's integer localparams, one line each."""
-    values = {}
-    for name in names:
-        mentions = [line for line in text.splitlines()
-                    if re.search(rf"\blocalparam\b.*\b{name}\b", line)]
-        if not mentions:
-            raise benchlib.BenchError(f"no localparam {name} in the logic")
-        if len(mentions) > 1:
-            raise benchlib.BenchError(f"localparam {name} is defined {len(mentions)} times")
-        match = re.fullmatch(rf"\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;\s*(//.*)?",
-                             mentions[0])
-        if not match:
-            raise benchlib.BenchError(f"cannot read localparam {name}: {mentions[0].strip()!r}")
-        values[name] = int(match.group(1))
-    return values
-
-
 def logic_waits(text):
     """Time the logic allows osc_det to fall after q_code 0, and its settling wait before done."""
-    values = localparams(text)
+    values = benchlib.logic_localparams(text, WAITS)
     # osc_det must be low, after the synchroniser, over the stop's last STOP_LOOK cycles
     stop_cycles = values["STOP_CYCLES"] - values["STOP_LOOK"] - SYNC_CYCLES
     if stop_cycles <= 0 or values["DONE_WAIT"] <= 0:
@@ -120,7 +100,7 @@ def deck(run, found, amplitude):
     f_sources = benchlib.code_sequence_sources("f", [f_code, 64, f_code], [RESET_AT, LOAD_AT],
                                                run.vdd)
     q_sources = benchlib.code_sequence_sources(
-        "q", [127, threshold + 1, 0, q_code, 0, q_code],
+        "q", [benchlib.COUNT_Q, threshold + 1, 0, q_code, 0, q_code],
         [START_AT, STOP_AT, BACKOFF_AT, RESET_AT, LOAD_AT], run.vdd)
     control = "\n".join([
         "save env env_ref osc_det outp outn",
@@ -136,7 +116,7 @@ def deck(run, found, amplitude):
 
 
 def body(run):
-    stop_wait, settle_wait, values = logic_waits(RTL.read_text())
+    stop_wait, settle_wait, values = logic_waits(benchlib.RTL.read_text())
     benchlib.progress(f"logic: STOP_CYCLES {values['STOP_CYCLES']}, STOP_LOOK {values['STOP_LOOK']}, "
                       f"DONE_WAIT {values['DONE_WAIT']}")
     found = benchlib.trim(run)

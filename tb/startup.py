@@ -14,7 +14,6 @@ SEARCH_FROM = RESET_AT + 1e-6
 STOP = 52e-6
 COARSE_TRIAL = 37 * 125e-9
 HELD_MIN = COARSE_TRIAL + 0.4e-6
-Q_FULL = 126.5
 
 
 def body(run):
@@ -36,10 +35,10 @@ def body(run):
     if np.any(fail[t > RESET_AT] > run.vddd / 2):
         raise benchlib.BenchError("the logic raised fail during the start-up run")
 
-    # the search runs at full Q; q_code rises to 127 once reset is released
+    # the search runs at the count code, which q_code takes once reset is released
     searching = t > SEARCH_FROM
-    if np.any(q_code[searching] < Q_FULL):
-        raise benchlib.BenchError("q_code left 127 during the frequency search")
+    if np.any(np.abs(q_code[searching] - benchlib.COUNT_Q) > 0.5):
+        raise benchlib.BenchError(f"q_code left {benchlib.COUNT_Q} during the frequency search")
 
     # the coarse result is the code that has held longest at the end of the run
     codes = np.rint(f_code[searching])
