@@ -1223,6 +1223,9 @@ were not read in detail. Code shifts below are scaled from C5-1 and are estimate
 The verdict is go with conditions, because S1 to S3 must be met on the drawn core before the
 fine target is fixed again.
 
+The doubled sink was not built. The count at a lower Q code below reaches the same spread
+without a change to the drawn core, its rail or its supply current during calibration.
+
 Review of the count at a lower Q code
 -------------------------------------
 
@@ -1411,3 +1414,75 @@ stage, limiter and detector netlists were not read.
 The verdict is go with conditions, with COUNT_Q 96, because 80 is estimated to lose its
 margin above the strong clamp's threshold at fast while 96 must still show P1's margin and
 the 20-seed model row of P2 before the fine target is fixed again.
+
+Results of the count at q_code 96
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The logic counts every frequency bit at COUNT_Q = 96 with the strong clamp switched by its
+state. These runs of 2026-12-26 cover the findings (extracted core, schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - id
+     - result
+     - run
+   * - P1
+     - A row of the project's own, count_margin, holds COUNT_Q at least 16 codes above the Q
+       threshold with the strong clamp on, the worst of the trimmed F code and F codes 0 and
+       127, at every corner and crossing. It gives 45, 53 and 38 codes at tt, slow and fast
+       (strong-clamp thresholds 51, 43 and 58, each at F code 0) and COUNT_MARGIN_SEEDS on the 20
+       slow seeds. The fast seeds were not run on the oscillation bench.
+     - `make count-error`; the crossings from the CI run
+   * - P2
+     - cal_f0_model_mismatch is met: the model's f0 lies -0.02 to +1.08% from 20 MHz on the
+       20 tt seeds (mean +0.48%, sigma 0.39%, against -0.44 to +2.22% when counting at 127).
+       On the 20 slow seeds the count lies COUNT_SEEDS from the .ac peak at the backed-off
+       code, so the plan's 0.7% budget for its spread is still not met (count-spread in
+       `signoff/pending`). The model's calibration was not run again on fast seeds.
+     - calibration bench at tt with 20 samples; `make count-error`
+   * - P3
+     - clamp_en follows the start, settle, count and read states one cycle late. logic_bench
+       checks that it is on only in those states and only at q_code 96, and the d_cosim
+       check reads it during the count and after a load.
+     - logic_bench 0 failures; `make cosim-check` 0 errors
+   * - P4
+     - The Operation rules hold. The project's texts (README, datasheet, logic comments)
+       state the count code; the plan itself is a shared document and was not edited.
+     -
+   * - P5
+     - The calibration bench fails when the amplitude at q_code 96 moves by more than 3%
+       between the halves of its 0.8 to 1.2 us window, and no run failed. The start-up from
+       rest at q_code 96 is not measured on its own; osc_startup stays at full Q.
+     - calibration bench, every run above
+   * - P6
+     - osc_startup (full Q) and q_loop_stable keep their conditions. One transient now starts
+       at 127, steps to 96 at 1.4 us for the count from 2.2 to 4.2 us, then to the backed-off
+       code. The bench takes about 780 to 850 CPU s a corner with eight runs side by side.
+     - oscillation bench in `make count-error`
+   * - P7
+     - Q code 96 replaces 100 on the grid, and the model is fitted at its damping. The model
+       agrees with the extracted .ac within 0.033% at tt.
+     - calibration bench
+   * - P8
+     - FINE_TARGET = 640 from the corners' mean of -0.076, -0.396 and +0.522% (+0.017%).
+       COARSE_TARGET stays 80, one eighth of 640.
+     - `make count-error`; logic_bench's tone cases
+   * - P9
+     - At F codes 8 and 119 the count lies COUNT_F8 and COUNT_F119 off the .ac peak, against
+       +2.1 and -1.7 to -5.3% at 127.
+     - `make count-error`
+   * - P10
+     - logic_bench's thresholds are 28, 64 and 80, its tone cases run at 80, and a new case
+       with the threshold one code above COUNT_Q fails at the start time-out. startup checks
+       that q_code holds 96 during the search, and logic_waits starts its oscillation at 96.
+       hold-below and threshold-start still start theirs at 127 and were not run again.
+     - logic_bench, logic_reset 0; logic_waits at tt: stop margin 4.8
+   * - P11
+     - The circuit is unchanged.
+     -
+   * - P12
+     - The project's texts follow. The plan is a shared document and was not edited.
+     -
+

@@ -720,6 +720,22 @@ clamp whose amplitude depends less on the core's mismatch, are the next things t
 changes the plan's calibration sequence and needs its review first. cal_f0_model_mismatch
 and the budget stay open in `signoff/pending`.
 
+The spread follows the oscillation's amplitude under the strong clamp (385 to 500 mV on the tt
+seeds, correlation -0.64 with the count's shift), so the repair lowers the excess damping at
+which the logic counts. Hand runs of the calibration bench's transient deck on seven tt seeds
+(extracted core, F code 64, 2026-12-26) put the count against the .ac peak at the backed-off
+code at sigma 0.97% (range 2.48 points) at q_code 127, 0.58% (1.52) at 96 and 0.38% (0.98) at
+80, and 0.43% (1.12) at 127 with the strong sink doubled. Both changes went to review (design
+review, the stronger count clamp and the count at a lower Q code). The doubled sink was not
+taken, because its rest damping would leave the strong clamp's threshold about 15 codes below
+127 at fast and it loads the filter rail out of regulation at ss, 85 C with bcs passives.
+Every frequency bit is now counted at q_code 96 (COUNT_Q), where 80 would keep too little
+margin over the strong clamp's threshold at fast. The fine target, from the corners' count
+there (-0.076, -0.396 and +0.522%), is 640. The calibration bench on 20 tt seeds now gives
+the model's f0 -0.02 to +1.08% from 20 MHz (mean +0.48%, sigma 0.39%), and
+cal_f0_model_mismatch is met (`signoff sim` of the calibration bench at tt with 20 samples,
+2026-12-26). The slow and fast corners give 0.71 and 0.14%.
+
 Oscillation bench failed at a given F code
 ------------------------------------------
 
@@ -738,3 +754,24 @@ The datasheet script kept its own copy of the OOK bench's timing, with the patte
 from the clean-clone CI run of 2026-12-26 therefore showed 5 bit errors at tt under the OOK
 figure, where the bench itself read none. The script now imports the pattern and its timing
 from the bench, and so does its test.
+
+Logic check deck read the outputs one pin off
+---------------------------------------------
+
+The d_cosim check deck (`make cosim-check`) listed the logic's outputs without clamp_en and
+clamp_en_n, so from fn6 on every node it read carried the pin before it: fn6 showed clamp_en
+and lim_en_n showed the complement of q_code's lowest bit. With q_code at 127 during the
+count both readings happened to match what the check expected, so it passed. With the count
+at q_code 96 the check read lim_en_n high next to lim_en and counted one error. The deck now
+lists both clamp pins in the wrapper's order and also checks clamp_en during the count and
+after a load. The channel's own deck (`tb/channel.py`) always listed them and is unchanged.
+
+Narrowed grid sweep did not read the same points
+------------------------------------------------
+
+To cut the calibration grid's time, each F code's later points were to sweep only the part of
+the 5 to 60 MHz grid near the first point's peak. ngspice spaces a decade sweep evenly only
+when it can fit a whole number of steps (121 points a decade gave 130 steps of 12^(1/130) over
+5 to 60 MHz, but steps of 10^(1/121) over a band), so the band's points fell off the full
+sweep's, and the fitted f0 moved by up to 0.1% at q_code 127 (hand run of the calibration
+bench at tt, 2026-12-26). The change was dropped, and every grid point sweeps 5 to 60 MHz.

@@ -217,7 +217,7 @@ f0, the small-signal damping d = 1/Q (negative above the Q threshold) and the ga
 polynomials in the F and Q codes, which the model reads from the logic's bit lines. d_p is
 the core's own loss, 2 (1 + a) / sqrt(1 + 2a) with a = 2, and the Q enhancement above it is
 limited by tanh with a limit V_L that takes one value while clamp_en is high (the strong
-clamp at full Q) and another in receive. kappa pulls the oscillation's frequency with its
+clamp during the frequency search) and another in receive. kappa pulls the oscillation's frequency with its
 amplitude. The gain stage, the squarer of the envelope detector, its 0.15 us low-pass, the
 slicer and the limiter are continuous tanh and log-cosh stages, and they give the logic
 osc_det and lim_clk. The gain stage's swing and the squarer's slope are fitted to a detector
@@ -229,15 +229,17 @@ seed from its own block runs and then calibrates it:
 
 1. .ac of the filter slice (bias, rail, both code DACs, the extracted core and the gain
    stage as its load) at F codes 0, 24, 48, 64, 96 and 127 and eleven Q codes from 0 to 127,
-   dense from 16 to 64. The pole nearest the peak gives f0 and d at each point
+   dense from 16 to 64 and with the count code, 96. The pole nearest the peak gives f0 and d at each point
    (`model/fit.py`), and the fit is refused if it misses a point by more than 0.4% in f0 or
    0.003 in d within 0.15 of zero damping.
-2. A 2.2 us transient of the slice at F code 64 and Q code 127 from a 1 mV step with the
-   strong clamp, released at 1.2 us. The amplitude and counted frequency with each clamp
-   give both limits and kappa. The model alone then runs the same condition, and its strong
-   clamp's limit and kappa are corrected on these short runs until its amplitude and count
-   match the slice's within 1% and 0.02%, because at q_code 127 the oscillation is far from
-   the sine that the describing function assumes.
+2. A 2.2 us transient of the slice at F code 64 and the count code, q_code 96, from a 1 mV
+   step with the strong clamp, released at 1.2 us. The amplitude and counted frequency with
+   each clamp give both limits and kappa, and the bench fails if the amplitude moves by more
+   than 3% between the halves of the strong-clamp window (0.8 to 1.2 us). The model alone
+   then runs the same condition, and its strong clamp's limit and kappa are corrected on
+   these short runs until its amplitude and count match the slice's within 1% and 0.02%,
+   because at the count code the oscillation is still far from the sine that the describing
+   function assumes.
 3. A DC sweep of the slicer with lim_en high for its calibration level, and a 7.5 us
    transient of the gain stage with its limiter and detector loads, driven through 3.5 kohm
    a side with 10 mV and then 300 mV at 20 MHz, whose two settled envelopes fix the stage's
@@ -297,19 +299,20 @@ cycles of 125 ns.
 | step | cycles | what happens |
 |---|---|---|
 | reset, idle, fail | | q_code 0, lim_en 0, strong clamp off, data low |
-| start | 128, then until osc_det has been high for 16 | q_code 127, strong clamp on, f_code 64, lim_en 1; no oscillation within 1024 cycles raises fail |
-| coarse frequency | 5 x (16 + 16) | bits 6 to 2 at q_code 127, both limiter edges counted for 16 cycles against 80 |
-| fine frequency | 6 x (16 + 128) | from 8 codes below the coarse result, bits of 8, 4, 2 and 1, then c and c + 1, at q_code 127 under the strong clamp, against the fine target; the closer code is kept |
-| Q descent | up to 127 x 32 | q_code falls by 1 each 32 cycles while osc_det was high in the last 8 |
+| start | 128, then until osc_det has been high for 16 | q_code 96 (COUNT_Q), strong clamp on, f_code 64, lim_en 1; no oscillation within 1024 cycles raises fail |
+| coarse frequency | 5 x (16 + 16) | bits 6 to 2 at q_code 96 under the strong clamp, both limiter edges counted for 16 cycles against 80 |
+| fine frequency | 6 x (16 + 128) | from 8 codes below the coarse result, bits of 8, 4, 2 and 1, then c and c + 1, at q_code 96 under the strong clamp, against the fine target; the closer code is kept |
+| Q descent | up to 96 x 32 | strong clamp off; q_code falls by 1 each 32 cycles while osc_det was high in the last 8 |
 | stop | 40 | q_code 0 |
 | Q search from below | 128 a code | q_code rises by 1 until osc_det is high over the last 64 cycles of a step; the code below is the threshold |
 | stop | 40 | q_code 0; fail if osc_det was high in the last 8 |
-| back-off | 32 | q_code = threshold - backoff, lim_en and the strong clamp off, then done |
+| back-off | 32 | q_code = threshold - backoff, lim_en off, then done |
 | load | 40, then 32 | on load's synchronised rising edge while idle, and once at reset release with load high: q_code 0, then f_load and q_load, then done |
 
-On logic_bench's behavioural channel (`make logic-bench`, 2026-12-26) a calibration takes 2638
-to 4942 cycles (330 to 618 us) with the threshold between codes 100 and 28, and up to 8142
-cycles (1.02 ms) when the oscillation holds 20 codes below the threshold.
+The strong clamp follows the state: it is on only in the start and the frequency search,
+where q_code is 96. On logic_bench's behavioural channel (`make logic-bench`, 2026-12-26) a
+calibration takes 2286 to 3950 cycles (286 to 494 us) with the threshold between codes 80 and
+28, and up to 7150 cycles (0.89 ms) when the oscillation holds 20 codes below the threshold.
 
 Each wait for the analog is set against a time measured on the transistor slice with its
 detector and slicer by the `logic_waits` bench, and the project's rows stop_margin and
