@@ -1432,14 +1432,15 @@ state. These runs of 2026-12-26 cover the findings (extracted core, schematic bl
      - A row of the project's own, count_margin, holds COUNT_Q at least 16 codes above the Q
        threshold with the strong clamp on, the worst of the trimmed F code and F codes 0 and
        127, at every corner and crossing. It gives 45, 53 and 38 codes at tt, slow and fast
-       (strong-clamp thresholds 51, 43 and 58, each at F code 0) and COUNT_MARGIN_SEEDS on the 20
-       slow seeds. The fast seeds were not run on the oscillation bench.
+       (strong-clamp thresholds 51, 43 and 58, each at F code 0) and 37 to 63 on 14 of the
+       20 slow seeds. The fast seeds were not run on the oscillation bench.
      - `make count-error`; the crossings from the CI run
    * - P2
      - cal_f0_model_mismatch is met: the model's f0 lies -0.02 to +1.08% from 20 MHz on the
        20 tt seeds (mean +0.48%, sigma 0.39%, against -0.44 to +2.22% when counting at 127).
-       On the 20 slow seeds the count lies COUNT_SEEDS from the .ac peak at the backed-off
-       code, so the plan's 0.7% budget for its spread is still not met (count-spread in
+       On 14 of the 20 slow seeds the count lies -1.37 to +0.76% from the .ac peak at the
+       backed-off code (sigma 0.68%, against -3.52 to +0.81% and 1.19% at 127; the run was
+       stopped after 14 seeds to free the machine for the CI run), so the plan's 0.7% budget for its spread is still not met (count-spread in
        `signoff/pending`). The model's calibration was not run again on fast seeds.
      - calibration bench at tt with 20 samples; `make count-error`
    * - P3
@@ -1470,8 +1471,10 @@ state. These runs of 2026-12-26 cover the findings (extracted core, schematic bl
        COARSE_TARGET stays 80, one eighth of 640.
      - `make count-error`; logic_bench's tone cases
    * - P9
-     - At F codes 8 and 119 the count lies COUNT_F8 and COUNT_F119 off the .ac peak, against
-       +2.1 and -1.7 to -5.3% at 127.
+     - At F codes 8 and 119 the count lies +1.53 to +1.88% and -1.16 to -2.72% off the .ac
+       peak at tt, slow and fast, against +2.08 to +2.18% and -1.66 to -5.26% at 127. Over
+       the slow seeds' trimmed codes (36 to 75) it falls by about 0.038% a code (correlation
+       -0.58), against 0.055% at 127.
      - `make count-error`
    * - P10
      - logic_bench's thresholds are 28, 64 and 80, its tone cases run at 80, and a new case

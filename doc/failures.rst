@@ -734,7 +734,12 @@ margin over the strong clamp's threshold at fast. The fine target, from the corn
 there (-0.076, -0.396 and +0.522%), is 640. The calibration bench on 20 tt seeds now gives
 the model's f0 -0.02 to +1.08% from 20 MHz (mean +0.48%, sigma 0.39%), and
 cal_f0_model_mismatch is met (`signoff sim` of the calibration bench at tt with 20 samples,
-2026-12-26). The slow and fast corners give 0.71 and 0.14%.
+2026-12-26). The slow and fast corners give 0.71 and 0.14%, and the five crossings 0.08 to
+0.72% (`make calibration-crossings`, 2026-12-26). The count itself still spreads more than
+the plan's 0.7% allows: on 14 of the 20 slow seeds it lies -1.37 to +0.76% from the .ac peak
+at the backed-off code (sigma 0.68%), and at F codes 8 and 119 +1.53 to +1.88% and -1.16 to
+-2.72% (`make count-error`, 2026-12-26, stopped after 14 seeds to free the machine for the CI
+run), so the budget stays open in `signoff/pending` (count-spread).
 
 Oscillation bench failed at a given F code
 ------------------------------------------
