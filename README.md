@@ -44,17 +44,17 @@ block decks) run in a few seconds and print no CPU time of their own.
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | bias_startup deck (every bias current within 5% of its final value 3.7 to 4.3 us into the 5 us vdd ramp, before vdd reaches 90%) |
 | bias_currents (own) | at most 10% | 5.6% | 7.4% | 4.5% | bias_startup deck |
 | ook_weak * | 0 bit errors | 0 | 0 | 0 | ook_weak, 1193 / 1199 / 1161 |
-| ook_strong | 0 bit errors | 0 | 0 | 0 | ook_strong, 1253 / 1132 / 1359 |
-| false_wake_weak / strong (own) | at most 0 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | ook_weak, ook_strong (done 9.88 us after the start of the run, loaded from reset) |
+| ook_strong * | 0 bit errors | 0 | 0 | 0 | ook_strong, 2496 / 2207 / 2862 |
+| false_wake_weak / strong (own) * | at most 0 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | ook_weak, ook_strong (done 9.88 us after the start of the run, loaded from reset) |
 | power * | at most 6 mW, tt | 4.51 mW | | | ook_weak |
 | dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 393 / 272 / 467 |
-| startup_tuning | code error at most 4, tt | 1 (coarse search holds F code 60 from 39.8 us, trim 59) | | | startup, 2620 |
+| startup_tuning | code error at most 4, tt | 1 (coarse search holds F code 60 from 39.8 us, trim 59), with the count at q_code 127; not yet ended in the 13:52 run | | | startup, 2620 |
 | supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 70 / 64 / 52 |
 | q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 82 / 97 / 84 |
 | Q at the backed-off code (printed by every trim) | 15 to 28 | 19.8 | 19.6 | 19.5 | trim in each bench |
 | trim_q_mismatch (own, three seeds at tt) | 15 to 28 | 21.3, 18.4, 19.9 | | | trim, 52 / 53 / 49 (one a seed) |
 | loop_phase_margin (own) | at least 45 degrees | 71.9 | 73.1 | 70.8 | loops, 29 / 27 / 25 |
-| stop_margin / settle_margin (own) | at least 2 | 4.8 / 32 | 4.3 / 32 | 5.8 / 32 | logic_waits, 232 / 237 / 202 |
+| stop_margin / settle_margin (own) * | at least 2 | 4.8 / 32 | 4.3 / 32 | 5.8 / 32 | logic_waits, 435 / 426 / 394 |
 | logic_bench / logic_reset * | 0 | 0 / 0 | | | Icarus, 31 s |
 | core_span (own, bpf_core alone) | at least 3% | 30.0% | 28.3% | 22.1% | core_span, 11 / 10 / 9 |
 | cal_f0_model (model) * | at most 1.5% | 0.59% | 0.71% | 0.14% | calibration, 376 / 357 / 383 |
@@ -72,12 +72,12 @@ block decks) run in a few seconds and print no CPU time of their own.
 
 Rows marked * come from the clean-clone CI run of 2026-12-26 started at 13:52, on the commit
 that counts at q_code 96 (its `signoff run signoff/eggwake.toml`, read from the runs that had
-ended by 15:00). That run went on a machine about twice as slow as the earlier one, so its
+ended by 15:25, every bench but startup and the planted faults). That run went on a machine about twice as slow as the earlier one, so its
 CPU times are not comparable with the others in the table. Every other figure comes from the
 clean-clone CI run of 2026-12-26 started at 06:55 on 8 cores (its `signoff run
 signoff/eggwake.toml` and `signoff run signoff/bpf_core.toml`), on the commit that still
 counted at q_code 127. The calibration is on the model and the .ac at its codes on the
-extracted core. ook_strong read every bit at every corner in this run, with
+extracted core. ook_strong read every bit at every corner in both runs, with
 the codes loaded from reset and the pattern starting 3 us after done; the earlier CI runs,
 with other noise draws, read one 0 as 1 at fast, and its release still lies near the 2.5 us
 sample (ook-eye in `signoff/pending`, analysis in the design failures).
@@ -106,10 +106,11 @@ pair process, temperature, supply and passives the other way from the locked cor
 |---|---|---|---|---|---|---|
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us |
 | bias_currents (own) | at most 10% | 7.2% | 4.6% | 4.5% | 7.6% | 5.6% |
-| osc_startup | at most 2 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us |
-| osc_count | at most 3% | 0.58% | 0.74% | 0.43% | 1.01% | 0.80% |
-| q_loop_stable | at least 20 dB | 83.0 dB | 86.0 dB | 77.7 dB | 84.2 dB | 87.1 dB |
-| node 1 peak at full Q (own) | under 0.5 V a side | 336 mV | 412 mV | 447 mV | 319 mV | 390 mV |
+| osc_startup (at full Q) * | at most 2 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us |
+| osc_count (counted at q_code 96) * | at most 3% | 0.70% | 0.18% | 0.63% | 0.24% | 0.06% |
+| count_margin (own) * | at least 16 codes | 51 | 38 | 47 | 47 | 45 |
+| q_loop_stable * | at least 20 dB | 82.9 dB | 86.0 dB | 77.7 dB | 84.0 dB | 87.2 dB |
+| node 1 peak at full Q (own) * | under 0.5 V a side | 334 mV | 414 mV | 445 mV | 320 mV | 393 mV |
 | supply_f0_shift | at most 5% | 1.51% | 0.88% | 9.05% (open) | 1.10% | 1.08% |
 | q_threshold_low / high | 28 to 100 | 37 / 41 | 35 / 42 | 37 / 43 | 37 / 41 | 35 / 41 |
 | stop_margin / settle_margin (own) | at least 2 | 5.2 / 32 | 4.9 / 32 | 5.3 / 32 | 4.8 / 32 | 5.0 / 32 |
@@ -119,9 +120,10 @@ pair process, temperature, supply and passives the other way from the locked cor
 | slicer off, strong burst | at most 1000 ns | 871 ns | 930 ns | 787 ns | 996 ns | 925 ns |
 | slicer recovery | at most 1000 ns | 207 ns | 227 ns | 212 ns | 224 ns | 217 ns |
 
-These figures come from the `signoff run signoff/crossings.toml` of the same CI run (CPU a
-crossing: oscillation 460 to 501 s, logic_waits 272 to 306 s, q_tracking 94 to 115 s, supply
-55 to 80 s). The
+Rows marked * come from the `signoff run signoff/crossings.toml` of the CI run started at
+13:52 (oscillation 968 to 1006 CPU s a crossing on the slower machine), the others from that
+of the run started at 06:55 (CPU a crossing: oscillation 460 to 501 s, logic_waits 272 to 306
+s, q_tracking 94 to 115 s, supply 55 to 80 s). The
 block deck of the detector and slicer runs with vth 15 mV, not the 25 mV that the channel
 benches use. The crossing ss, 85 C with bcs passives leaves supply_f0_shift open at 9.05%,
 because the cells' replica reference needs 2.97 V there and vdd is 3.0 V (see the design
@@ -326,10 +328,10 @@ Each wait for the analog is set against a time measured on the transistor slice 
 detector and slicer by the `logic_waits` bench, and the project's rows stop_margin and
 settle_margin hold each wait at twice that time or more:
 
-| wait | logic | measured in the clean-clone CI run of 2026-12-26 06:55 (schematic blocks and extracted core) | margin |
+| wait | logic | measured in the clean-clone CI runs of 2026-12-26, the corners in the run of 13:52 and the crossings in the run of 06:55 (schematic blocks and extracted core) | margin |
 |---|---|---|---|
-| start | 128 cycles (16 us), then osc_det high for 16 | bias currents within 5% of final before vdd reaches 90% (bias_startup); full-Q start-up from a 1 mV step 0.175 to 0.275 us (oscillation) | over 50 |
-| stop | osc_det must fall within 40 - 8 - 2 = 30 cycles (3.75 us) | from q_code 0 at threshold + 1 until osc_det last falls: 0.776, 0.872 and 0.649 us at tt, slow and fast, 0.708 to 0.785 us at the five crossings | 4.3 to 5.8 |
+| start | 128 cycles (16 us), then osc_det high for 16 | bias currents within 5% of final before vdd reaches 90% (bias_startup); full-Q start-up from a 1 mV step 0.175 to 0.275 us (oscillation); the start from rest at q_code 96 is not timed on its own | over 50 |
+| stop | osc_det must fall within 40 - 8 - 2 = 30 cycles (3.75 us) | from q_code 0 at threshold + 1 until osc_det last falls: 0.776, 0.872 and 0.646 us at tt, slow and fast, 0.708 to 0.785 us at the five crossings | 4.3 to 5.8 |
 | settling before done | 32 cycles (4 us) | the detector never left 10% of the weak burst's swing of its rest after the back-off or a load, at every corner and crossing | 32 (the bench divides by one cycle when the time is 0) |
 
 The logic counts at q_code 96 under the strong clamp, and the fine target corrects the count
