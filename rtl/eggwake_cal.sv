@@ -29,7 +29,7 @@ module eggwake_cal (
   // Codes and sequence timing in reference cycles
   localparam int CODE_MAX        = 127;
   // Every frequency bit is counted at COUNT_Q under the strong clamp. At 127 the oscillation
-  // runs near 0.45 V, far from sinusoidal, and its count spread under mismatch; at 96 it runs
+  // runs near 0.45 V, far from sinusoidal, and its count spreads under mismatch; at 96 it runs
   // near 0.35 V and the spread falls to about 0.6 of that (design review of the count at a
   // lower Q code). COUNT_Q must stay at least 16 codes above the core's threshold with the
   // strong clamp on, at every corner, crossing, seed and F code (oscillation bench).
