@@ -48,7 +48,7 @@ block decks) run in a few seconds and print no CPU time of their own.
 | false_wake_weak / strong (own) * | at most 0 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | ook_weak, ook_strong (done 9.88 us after the start of the run, loaded from reset) |
 | power * | at most 6 mW, tt | 4.51 mW | | | ook_weak |
 | dynamic_range | at least 42 dB, extracted | 47.7 dB | 47.6 dB | 47.9 dB | dynamic_range, 393 / 272 / 467 |
-| startup_tuning | code error at most 4, tt | 1 (coarse search holds F code 60 from 39.8 us, trim 59), with the count at q_code 127; not yet ended in the 13:52 run | | | startup, 2620 |
+| startup_tuning * | code error at most 4, tt | 1 (coarse search holds F code 60 from 39.8 us, trim 59) | | | startup, 4593 |
 | supply_f0_shift (own) | at most 5% | 1.09% | 1.11% | 1.36% | supply, 70 / 64 / 52 |
 | q_threshold_low / high (own) | 28 to 100 | 34 / 40 | 32 / 36 | 43 / 48 | q_tracking, 82 / 97 / 84 |
 | Q at the backed-off code (printed by every trim) | 15 to 28 | 19.8 | 19.6 | 19.5 | trim in each bench |
@@ -72,7 +72,7 @@ block decks) run in a few seconds and print no CPU time of their own.
 
 Rows marked * come from the clean-clone CI run of 2026-12-26 started at 13:52, on the commit
 that counts at q_code 96 (its `signoff run signoff/eggwake.toml`, read from the runs that had
-ended by 15:25, every bench but startup and the planted faults). That run went on a machine about twice as slow as the earlier one, so its
+ended by 15:52, every bench; the planted faults had not ended). That run went on a machine about twice as slow as the earlier one, so its
 CPU times are not comparable with the others in the table. Every other figure comes from the
 clean-clone CI run of 2026-12-26 started at 06:55 on 8 cores (its `signoff run
 signoff/eggwake.toml` and `signoff run signoff/bpf_core.toml`), on the commit that still
