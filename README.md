@@ -435,8 +435,9 @@ earlier with the count at q_code 96. The clean-clone CI run of this code, starte
 2026-12-26, ran on a machine about twice as slow (ook_weak took 1193 CPU seconds at tt against
 583 in the 06:55 run, and the calibration bench, now the lighter of the two, 336 to 424
 against 254 to 285): its
-calibration runs ended 20 minutes in, startup began 34 minutes in, and the run had not ended
-when this was written, so this code's CI time on a clean clone is not known yet.
+calibration runs ended 20 minutes in, startup began 34 minutes in and ended at 15:52 (4593 CPU
+seconds against 2620), and the planted faults had not ended when this was written, so this
+code's CI time on a clean clone is not known yet.
 
 On a fresh machine these two commands do all the set-up (a Python environment in
 `build/venv` and the logic's Icarus builds) and then run:
