@@ -436,8 +436,10 @@ earlier with the count at q_code 96. The clean-clone CI run of this code, starte
 583 in the 06:55 run, and the calibration bench, now the lighter of the two, 336 to 424
 against 254 to 285): its
 calibration runs ended 20 minutes in, startup began 34 minutes in and ended at 15:52 (4593 CPU
-seconds against 2620), and the planted faults had not ended when this was written, so this
-code's CI time on a clean clone is not known yet.
+seconds against 2620). The drawn core ended in SIGNOFF PASS and the crossings in SIGNOFF OPEN
+with only supply_f0_shift at ss, 85 C with bcs passives open (listed in `signoff/pending`).
+The run was stopped at 15:52 while the channel's planted faults ran, so this code's CI time
+and the channel's verdict on a clean clone are not known yet.
 
 On a fresh machine these two commands do all the set-up (a Python environment in
 `build/venv` and the logic's Icarus builds) and then run:
