@@ -13,6 +13,14 @@ VTH = 0.025
 # oscillation bench keeps 1e-4 for its frequency count.
 RELTOL = 1e-3
 MAX_STEP = "1n"
+# ngspice cuts trtol from its default 7 to 1 for the whole circuit once any XSPICE device is
+# in it. Here those are only the logic's bridges and d_cosim, whose edges are breakpoints of
+# their own, so the analog channel keeps the default truncation control, as the slice benches
+# do. At tt (runs of 2026-12-26) startup kept its codes and figures with 72,032 time points in
+# place of 125,461, ook_strong its bit errors and false wake, its power within 0.02%, with
+# 50,649 points in place of 58,629, and ook_weak every figure; its points stay near the 1 ns
+# limit either way.
+TRUNCATION = "set xtrtol=7"
 BACKOFF = benchlib.BACKOFF
 
 
@@ -102,4 +110,4 @@ def channel_deck(run, supply, stimulus, logic, control):
         f"Xch {channel_pins()} eggwake_channel",
         benchlib.nodesets("xch."),
         stimulus, logic, logic_block(run),
-        ".control", "set num_threads=1", control, ".endc", ".end", ""])
+        ".control", "set num_threads=1", TRUNCATION, control, ".endc", ".end", ""])
