@@ -255,9 +255,9 @@ START_OPTIONS = ".option reltol=1e-6 vntol=1e-8"
 # q_tracking then printed the same figures at tt, slow, fast and the five crossings, every trim
 # the same codes, and the calibration the same codes at the three corners with its figures
 # within 2e-4 relative; at tt its model's calibration ended at 453.9 us in place of 473.9 us on
-# the same codes, because its Q descent stopped at q_code 37 in place of 36, where the model's
-# detector decides at its edge, and the climb after it met the same threshold 39 one step
-# sooner (runs of 2026-12-26). KLU is kept out of .noise, which it breaks.
+# the same codes, because the model's count at F code 60 in the coarse search lies at the
+# target, and a change of the fit in the sixth digit sends that bit the other way and the
+# fine search back to 60 (runs of 2026-12-26). KLU is kept out of .noise, which it breaks.
 SESSION_SOLVER = "klu"
 NODE = re.compile(r"^\s*\d+\s+(v\((?P<name>[^)#]+)\))\s+voltage\s*$")
 
