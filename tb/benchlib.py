@@ -249,16 +249,6 @@ SESSION_RUNS = 2000
 # (F 24 Q 40 and F 64 Q 32 at tt, hand runs of 2026-12-26). An .ac run's tolerance serves
 # its operating point alone.
 START_OPTIONS = ".option reltol=1e-6 vntol=1e-8"
-# A session's operating points and .ac runs solve with KLU, which took 12.6 s of CPU where
-# Sparse 1.3 took 18.6 s for the calibration grid's first 12 points side by side, responses
-# within 1e-4 relative and the operating point within 3.3 nV (tt, 2026-12-26). supply and
-# q_tracking then printed the same figures at tt, slow, fast and the five crossings, every trim
-# the same codes, and the calibration the same codes at the three corners with its figures
-# within 2e-4 relative; at tt its model's calibration ended at 453.9 us in place of 473.9 us on
-# the same codes, because the model's count at F code 60 in the coarse search lies at the
-# target, and a change of the fit in the sixth digit sends that bit the other way and the
-# fine search back to 60 (runs of 2026-12-26). KLU is kept out of .noise, which it breaks.
-SESSION_SOLVER = "klu"
 NODE = re.compile(r"^\s*\d+\s+(v\((?P<name>[^)#]+)\))\s+voltage\s*$")
 
 
@@ -413,7 +403,6 @@ _OPENED = {}
 def ac_session(run, clamp=None, options=None):
     """The open session for the slice with this clamp source and these options, or a new one."""
     deck = slice_deck(run, 0, 0, AC_STIMULUS, "", clamp=clamp)
-    deck = deck.replace(".control", f".option {SESSION_SOLVER}\n.control", 1)
     if options:
         deck = deck.replace(".control", f".option {options}\n.control", 1)
     key = (str(run.folder), deck)
