@@ -780,3 +780,30 @@ when it can fit a whole number of steps (121 points a decade gave 130 steps of 1
 5 to 60 MHz, but steps of 10^(1/121) over a band), so the band's points fell off the full
 sweep's, and the fitted f0 moved by up to 0.1% at q_code 127 (hand run of the calibration
 bench at tt, 2026-12-26). The change was dropped, and every grid point sweeps 5 to 60 MHz.
+
+CI past its limit with the count at q_code 96
+---------------------------------------------
+
+The CI run of the commit that moved the count to q_code 96 did not end within the 120-minute
+limit, and the clean-clone run of the same code started at 13:52 on 2026-12-26 had not ended
+after 119 minutes. Its startup bench, seventh in the order that the locked rows set, began 34
+minutes in and ran 4593 CPU seconds alone, with the planted faults after it. Two causes sat
+in the decks rather than the circuits. Any XSPICE device makes ngspice cut trtol from 7 to 1
+for the whole circuit, so the whole-channel decks, which hold the logic's bridges and
+d_cosim, stepped the analog channel at about 2,400 points a microsecond during the frequency
+search where its 1 ns limit allows 1,000; and the slice's .ac sessions solved with Sparse
+1.3. The whole-channel decks now set ``xtrtol=7``, ngspice's default for analog circuits
+(startup at tt in 72,032 points in place of 125,461, the same codes and figures).
+
+Three other cuts were tried and dropped. KLU in the sessions halved the calibration grid's CPU
+and gave the same codes at the corners and crossings in hand runs, but in the clean-clone CI
+run of 2026-12-26 19:28 the calibration on mismatch seed 8 at tt kept F code 58 in place of
+57, and its model f0 error rose from 1.08 to 1.65%, past the 1.5% of cal_f0_model_mismatch.
+That seed's count reads about 1.8% under the .ac peak, so its model's counts at F codes 57
+and 58 lie almost equally far from the fine target, and a change of the fit in the sixth digit
+decides between them: the margin belongs to the count's spread (count-spread in
+``signoff/pending``), and the sessions went back to Sparse 1.3. A THD search that starts two
+3 dB steps higher would have bracketed the 1% level between the same points, but the level
+interpolation needs three points and the datasheet's THD curves use them. KLU in the
+whole-channel decks saved only about 10% of the CPU over the start-up deck's first 8 us (hand
+runs at tt, 2026-12-26).
