@@ -100,11 +100,11 @@ pair process, temperature, supply and passives the other way from the locked cor
 |---|---|---|---|---|---|---|
 | bias_startup | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us |
 | bias_currents (own) | at most 10% | 7.2% | 4.6% | 4.5% | 7.6% | 5.6% |
-| osc_startup (at full Q) * | at most 2 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us |
-| osc_count (counted at q_code 96) * | at most 3% | 0.70% | 0.18% | 0.63% | 0.24% | 0.06% |
-| count_margin (own) * | at least 16 codes | 51 | 38 | 47 | 47 | 45 |
-| q_loop_stable * | at least 20 dB | 82.9 dB | 86.0 dB | 77.7 dB | 84.0 dB | 87.2 dB |
-| node 1 peak at full Q (own) * | under 0.5 V a side | 334 mV | 414 mV | 445 mV | 320 mV | 393 mV |
+| osc_startup (at full Q) | at most 2 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us |
+| osc_count (counted at q_code 96) | at most 3% | 0.70% | 0.18% | 0.63% | 0.24% | 0.06% |
+| count_margin (own) | at least 16 codes | 51 | 38 | 47 | 47 | 45 |
+| q_loop_stable | at least 20 dB | 82.9 dB | 86.0 dB | 77.7 dB | 84.0 dB | 87.2 dB |
+| node 1 peak at full Q (own) | under 0.5 V a side | 334 mV | 414 mV | 445 mV | 320 mV | 393 mV |
 | supply_f0_shift | at most 5% | 1.51% | 0.88% | 9.05% (open) | 1.10% | 1.08% |
 | q_threshold_low / high | 28 to 100 | 37 / 41 | 35 / 42 | 37 / 43 | 37 / 41 | 35 / 41 |
 | stop_margin / settle_margin (own) | at least 2 | 5.2 / 32 | 4.9 / 32 | 5.3 / 32 | 4.8 / 32 | 5.0 / 32 |
@@ -114,13 +114,11 @@ pair process, temperature, supply and passives the other way from the locked cor
 | slicer off, strong burst | at most 1000 ns | 871 ns | 930 ns | 787 ns | 996 ns | 925 ns |
 | slicer recovery | at most 1000 ns | 207 ns | 227 ns | 212 ns | 224 ns | 217 ns |
 
-Rows marked * come from the `signoff run signoff/crossings.toml` of the CI run started at
-13:52 (oscillation 968 to 1006 CPU s a crossing on the slower machine), the others from that
-of the run started at 06:55 (CPU a crossing: oscillation 460 to 501 s, logic_waits 272 to 306
-s, q_tracking 94 to 115 s, supply 55 to 80 s). The
-block deck of the detector and slicer runs with vth 15 mV, not the 25 mV that the channel
-benches use. The crossing ss, 85 C with bcs passives leaves supply_f0_shift open at 9.05%,
-because the cells' replica reference needs 2.97 V there and vdd is 3.0 V (see the design
+Every row comes from the `signoff run signoff/crossings.toml` of the CI run started at 20:31
+on 2026-12-26 (CPU a crossing: oscillation 849 to 891 s, logic_waits 359 to 416 s, q_tracking
+132 to 189 s, supply 103 to 146 s). The block deck of the detector and slicer runs with vth
+15 mV, not the 25 mV that the channel benches use. The crossing ss, 85 C with bcs passives leaves supply_f0_shift open at
+9.05%, because the cells' replica reference needs 2.97 V there and vdd is 3.0 V (see the design
 failures); the row is listed in `signoff/pending`. A lower tails' share, tried on the supply
 bench alone, brought it to 2.04% but moved the Q threshold under 28 at tt and slow, and was
 not kept.
@@ -322,7 +320,7 @@ Each wait for the analog is set against a time measured on the transistor slice 
 detector and slicer by the `logic_waits` bench, and the project's rows stop_margin and
 settle_margin hold each wait at twice that time or more:
 
-| wait | logic | measured in the clean-clone CI runs of 2026-12-26, the corners in the run of 13:52 and the crossings in the run of 06:55 (schematic blocks and extracted core) | margin |
+| wait | logic | measured in the clean-clone CI run of 2026-12-26 started at 20:31, corners and crossings (schematic blocks and extracted core) | margin |
 |---|---|---|---|
 | start | 128 cycles (16 us), then osc_det high for 16 | bias currents within 5% of final before vdd reaches 90% (bias_startup); full-Q start-up from a 1 mV step 0.175 to 0.275 us (oscillation); the start from rest at q_code 96 is not timed on its own | over 50 |
 | stop | osc_det must fall within 40 - 8 - 2 = 30 cycles (3.75 us) | from q_code 0 at threshold + 1 until osc_det last falls: 0.776, 0.872 and 0.646 us at tt, slow and fast, 0.708 to 0.785 us at the five crossings | 4.3 to 5.8 |
