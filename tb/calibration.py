@@ -221,6 +221,10 @@ def oscillation_windows(path, *windows):
 
 def model_deck(run, card, body, control):
     # the model and the logic are copied beside the deck, because ngspice folds paths to lower case
+    # The model's decks keep ngspice's trtol of 1 beside d_cosim, unlike the whole channel's
+    # (tb/channel.py): the model's counts decide codes at their margin, and with xtrtol 7 its
+    # calibration at tt took another coarse path and ended 20 us earlier, though on the same
+    # final codes (hand run of 2026-12-26), so they were left at trtol 1.
     if not MODEL.exists():
         raise benchlib.BenchError(f"{MODEL} is missing; run make model first")
     shutil.copy(MODEL, run.folder / "eggwake_channel.osdi")

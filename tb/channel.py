@@ -16,7 +16,7 @@ MAX_STEP = "1n"
 # ngspice cuts trtol from its default 7 to 1 for the whole circuit once any XSPICE device is
 # in it. Here those are only the logic's bridges and d_cosim, whose edges are breakpoints of
 # their own, so the analog channel keeps the default truncation control, as the slice benches
-# do. At tt (runs of 2026-12-26) startup kept its codes and figures with 72,032 time points in
+# do. At tt (hand runs of 2026-12-26 against the clean-clone CI run of 13:52) startup kept its codes and figures with 72,032 time points in
 # place of 125,461, ook_strong its bit errors and false wake, its power within 0.02%, with
 # 50,649 points in place of 58,629, and ook_weak every figure; its points stay near the 1 ns
 # limit either way.

@@ -415,8 +415,8 @@ and the crossings at 21:57, beside the channel at nice 19. The machine of that r
 half as fast as that of the runs of 06:55 and 08:21 the same day (ook_weak took 1238 CPU
 seconds at tt against 583), which took 73 and 76 minutes for the code that still counted at
 q_code 127. Since then the whole-channel decks keep ngspice's default truncation control
-beside the logic's XSPICE devices (startup at tt in 72,032 time points in place of 125,461,
-with the same codes), and the slice's .ac sessions start every operating point from the
+beside the logic's XSPICE devices (startup at tt in 72,032 time points in the run of 20:31
+against 125,461 in the run of 13:52, with the same codes), and the slice's .ac sessions start every operating point from the
 deck's own solution. The plan's 60 minutes and the specification's 30 are not met (ci-time
 in `signoff/pending`).
 
