@@ -71,7 +71,7 @@ mismatch: $(VENV)/ready
 CARRIER_DB          ?= 15
 CARRIER_CORNERS     ?= tt,slow,fast
 CROSSING_CONFIG     ?= tb/crossings_calibration.toml
-CROSSING_CORNERS    ?= ss_cold_3v6,ff_hot_3v0,ss_hot_bcs,ff_cold_wcs,tt_3v6_1v08
+CROSSING_CORNERS    ?= ss_cold_3v6,ff_hot_3v0,ss_hot_bcs,ss_hot_bcs_3v0,ff_cold_wcs,tt_3v6_1v08
 
 .PHONY: calibration-carrier calibration-crossings
 
