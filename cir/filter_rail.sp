@@ -41,12 +41,16 @@ XMNsinkset top_ls ib_amp vss vss sg13_hv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.9
 * pair and mirror
 XMNfb mirror vddf_ls tail vss sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 XMNset gate top_ls tail vss sg13_hv_nmos w=10u l=1u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-XMPmirror mirror mirror vdd vdd sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-XMPout gate mirror vdd vdd sg13_hv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+* 6u/1u: the diode sits at 2.44 V at tt, where the pass gate rests, so the mirror's two drains
+* match and the rail holds its reference within 1 mV
+XMPmirror mirror mirror vdd vdd sg13_hv_pmos w=6u l=1u as=2.88p ad=2.88p ps=12.96u pd=12.96u
+XMPout gate mirror vdd vdd sg13_hv_pmos w=6u l=1u as=2.88p ad=2.88p ps=12.96u pd=12.96u
 
 * pass device
-* 120u/0.5u passes 1.4 mA with its gate at least 1.8 V at slow, 3.0 V
-XMPpass vddf gate vdd vdd sg13_hv_pmos w=120u l=0.5u as=57.6p ad=57.6p ps=241u pd=241u
+* 480u/0.5u: at ss, 85 C with bcs passives and vdd 3.0 V the reference top leaves it 0.12 V,
+* and its gate still stays above 1.7 V under the count's 540 uA clamp sink, so the rail moves
+* 2 to 3 mV between count and receive there
+XMPpass vddf gate vdd vdd sg13_hv_pmos w=480u l=0.5u as=230.4p ad=230.4p ps=961u pd=961u
 
 * compensation and decoupling
 * 2 pF from the pass gate to the rail splits the poles. Taken to vdd, it left the rail's own

@@ -523,7 +523,7 @@ oscillation for 16 cycles, and raises fail if it has not within 1024 cycles.
 Every frequency bit is counted at q_code 96 under the strong clamp: bits 6 to 2 with 16-cycle
 counts of both limiter edges against 80, then, from 8 codes below the coarse result, bits of 8,
 4, 2 and 1 and the codes c and c + 1 with 128-cycle counts against the fine target, keeping the
-closer of the last two. The fine target is 640 corrected by the mean shift of the counted
+closer of the last two. The fine target, 639, is 640 corrected by the mean shift of the counted
 frequency against the filter's small-signal peak at the backed-off code, measured on the
 transistor slice. The logic then turns the strong clamp off and lowers q_code one code every
 32 cycles until the oscillation stops, stops the core at q_code 0 for 40 cycles, and raises q_code again from the code where

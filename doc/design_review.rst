@@ -455,6 +455,12 @@ way, by a second such reviewer, after the runs in the failure note on the full-Q
      - crossings
      - Run in CI; every row is met at the five crossings except supply_f0_shift at ss, 85 C
        with bcs passives (9.05%, open) (CI run of 2026-12-25, extracted core).
+   * - W7
+     - ss, 85 C, 3.0 V, bcs: the 120u pass lost regulation under the count's clamp sink; count 10.5% off.
+     - serious
+     - Pass 480u, mirror 6u, FINE_TARGET 639.
+     - crossings; calibration-crossings
+     - osc_count 0.38%, calibrated f0 0.12% there (2026-12-27).
    * - C5-1
      - The strong clamp adds rest damping at code 127 and could stop the full-Q oscillation.
      - serious

@@ -807,3 +807,47 @@ decides between them: the margin belongs to the count's spread (count-spread in
 interpolation needs three points and the datasheet's THD curves use them. KLU in the
 whole-channel decks saved only about 10% of the CPU over the start-up deck's first 8 us (hand
 runs at tt, 2026-12-26).
+
+Count read off the rail at ss, 85 C, 3.0 V with bcs passives
+------------------------------------------------------------
+
+At ss, 85 C, vdd 3.0 V with bcs passives the reference top reaches 2.88 V and leaves 0.12 V
+for the rail's 120u/0.5u pass device. In receive it still held vddf at 2.870 V, but the
+count's 540 uA clamp sink drove its gate down to 0.79 V, out of regulation: at F code 15 the
+rail fell 57 mV and the F DAC's vgp 129 mV, so the cells counted at another operating point
+than the one they receive at. On the crossing added for this case (ss_hot_bcs_3v0 in
+``signoff/crossings.toml``) the oscillation bench counted 22.08 MHz against an .ac peak of
+19.99 MHz at F code 31 (osc_count 10.50%, rail drop under the strong clamp 58.4 mV), and the
+calibration bench ended on F code 19 with the model's f0 at 18.45 MHz (7.74%, extracted .ac
+18.46 MHz). The crossings at 3.3 V had not shown it: there the rail holds and moved 3 mV.
+
+Fix, in three steps, each run with `signoff sim` on 2026-12-27 (extracted core, schematic
+blocks):
+
+1. The pass device is 480u/0.5u. Its gate now stays above 1.7 V at that crossing, and the
+   rail moves 2 to 3 mV between count and receive at F codes 15 to 127 (operating points of
+   the slice at F codes 15, 64 and 127, q_code 19 without and 96 with the strong clamp). With the earlier
+   mirror, osc_count at the crossing fell to 0.38% and the calibration there ended on F code
+   36 with the model's f0 0.20% from 20 MHz.
+2. With the gate resting 0.27 V higher at tt, the error amplifier's 2u mirror no longer
+   matched its two drains, and the rail sat 2.8 mV above its reference in place of 1 mV
+   under it; that moved the .ac at F code 64 and q_code 96 by -0.6% on seed 8 at tt, and the calibration on
+   mismatch seed 8 at tt ended at 1.60%, past the 1.5% of cal_f0_model_mismatch. The mirror
+   is now 6u/1u, whose diode sits at the gate's tt voltage: the rail holds its reference
+   within 1 mV at tt. Seed 8 still gave 1.54% and the slow corner 1.06%.
+3. The stiffer rail no longer lifts the count while the strong clamp is on (at tt the old
+   rail fell 1.3 mV and vgp 2.9 mV under the count's sink, against 0.7 and 1.5 mV now), so
+   the count reads lower against the .ac peak at the backed-off code: -0.376, -0.547 and
+   +0.299% at tt, slow and fast (``make count-error-trim``), against -0.076, -0.396 and
+   +0.522% before. The fine target follows that mean by its own rule, 640 x (1 - 0.00208)
+   = 638.7, so FINE_TARGET is 639. The model's calibrated f0 is then 0.36, 0.46 and 0.28%
+   from 20 MHz at tt, slow and fast, and -0.13 to +1.44% on the 20 tt seeds (seed 8 the
+   highest, count-spread in ``signoff/pending``).
+
+With all three, at ss, 85 C, 3.0 V with bcs passives the rail's DC loop gain is 34.3 and
+31.5 dB at F codes 8 and 119, osc_count is 0.38% (signoff run of the crossings, 2026-12-27
+09:32), and the calibration ends on F code 35 with the model's f0 0.12% from 20 MHz and the
+extracted .ac peak at 20.03 MHz (``make calibration-crossings``, 2026-12-27). The rail's least
+phase margin is 73.4 degrees over tt, slow, fast and the six crossings (loops). The supply
+shift of held codes at the two ss, 85 C crossings with bcs passives fell from 9.05% to 6.74%
+and is 6.84% at the new crossing; it stays open (supply_f0_shift in ``signoff/pending``).

@@ -48,10 +48,10 @@ module eggwake_cal (
   localparam int FINE_WINDOW     = 128;
   // Fine target: both limiter edges of 20 MHz over 128 cycles of 8 MHz give 640. The count is
   // taken at COUNT_Q under the strong clamp, and on the transistor slice it lies off the .ac
-  // peak at the backed-off code by -0.076, -0.396 and +0.522% at tt, slow and fast (osc_count
-  // with its sign, make count-error, 2026-12-26), so the target takes their mean, +0.017%:
-  // 640 x (1 + 0.00017) = 640.1.
-  localparam int FINE_TARGET     = 640;
+  // peak at the backed-off code by -0.376, -0.547 and +0.299% at tt, slow and fast (osc_count
+  // with its sign, make count-error-trim, 2026-12-27), so the target takes their mean, -0.208%:
+  // 640 x (1 - 0.00208) = 638.7.
+  localparam int FINE_TARGET     = 639;
   localparam int FINE_BELOW      = 8;
   localparam int Q_COARSE_STEP   = 32;
   localparam int Q_COARSE_LOOK   = 8;

@@ -93,42 +93,44 @@ that are not built yet, are listed in `signoff/pending` with their reasons.
 
 ### Crossings
 
-`signoff/crossings.toml` runs each block's shortest bench at five corners of its own, which
-pair process, temperature, supply and passives the other way from the locked corners.
+`signoff/crossings.toml` runs each block's shortest bench at six corners of its own, which
+pair process, temperature, supply and passives the other way from the locked corners. Each
+column names its supply; vddd is 1.2 V unless the column gives it.
 
-| row | limit | ss, -40 C, 3.6 V | ff, 85 C, 3.0 V | ss, 85 C, bcs | ff, -40 C, wcs | tt, 3.6 V, vddd 1.08 V |
-|---|---|---|---|---|---|---|
-| bias_startup | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us |
-| bias_currents (own) | at most 10% | 7.2% | 4.6% | 4.5% | 7.6% | 5.6% |
-| osc_startup (at full Q) | at most 2 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us | 0.225 us |
-| osc_count (counted at q_code 96) | at most 3% | 0.70% | 0.18% | 0.63% | 0.24% | 0.06% |
-| count_margin (own) | at least 16 codes | 51 | 38 | 47 | 47 | 45 |
-| q_loop_stable | at least 20 dB | 82.9 dB | 86.0 dB | 77.7 dB | 84.0 dB | 87.2 dB |
-| node 1 peak at full Q (own) | under 0.5 V a side | 334 mV | 414 mV | 445 mV | 320 mV | 393 mV |
-| supply_f0_shift | at most 5% | 1.51% | 0.88% | 9.05% (open) | 1.10% | 1.08% |
-| q_threshold_low / high | 28 to 100 | 37 / 41 | 35 / 42 | 37 / 43 | 37 / 41 | 35 / 41 |
-| stop_margin / settle_margin (own) | at least 2 | 5.2 / 32 | 4.9 / 32 | 5.3 / 32 | 4.8 / 32 | 5.0 / 32 |
-| level_up_delay | at most 20 ns | 2.94 ns | 3.51 ns | 4.01 ns | 2.39 ns | 3.02 ns |
-| level_down_delay | at most 10 ns | 1.44 ns | 0.75 ns | 1.10 ns | 0.80 ns | 1.14 ns |
-| slicer on / off, weak burst | at most 1000 ns | 207 / 378 ns | 227 / 392 ns | 212 / 337 ns | 224 / 434 ns | 217 / 396 ns |
-| slicer off, strong burst | at most 1000 ns | 871 ns | 930 ns | 787 ns | 996 ns | 925 ns |
-| slicer recovery | at most 1000 ns | 207 ns | 227 ns | 212 ns | 224 ns | 217 ns |
+| row | limit | ss, -40 C, 3.6 V, vddd 1.08 V | ff, 85 C, 3.0 V, vddd 1.32 V | ss, 85 C, 3.3 V, bcs | ss, 85 C, 3.0 V, vddd 1.08 V, bcs | ff, -40 C, 3.3 V, wcs | tt, 27 C, 3.6 V, vddd 1.08 V |
+|---|---|---|---|---|---|---|---|
+| bias_startup | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us |
+| bias_currents (own) | at most 10% | 7.2% | 4.6% | 4.5% | 4.6% | 7.6% | 5.6% |
+| osc_startup (at full Q) | at most 2 us | 0.226 us | 0.225 us | 0.226 us | 0.225 us | 0.226 us | 0.226 us |
+| osc_count (counted at q_code 96) | at most 3% | 0.64% | 0.43% | 0.31% | 0.38% | 0.35% | 0.39% |
+| count_margin (own) | at least 16 codes | 51 | 37 | 46 | 48 | 46 | 45 |
+| q_loop_stable | at least 20 dB | 84.2 dB | 87.2 dB | 78.9 dB | 78.1 dB | 84.8 dB | 80.8 dB |
+| node 1 peak at full Q (own) | under 0.5 V a side | 332 mV | 411 mV | 442 mV | 411 mV | 315 mV | 390 mV |
+| supply_f0_shift | at most 5% | 1.49% | 0.85% | 6.74% (open) | 6.84% (open) | 1.10% | 1.06% |
+| q_threshold_low / high | 28 to 100 | 38 / 41 | 35 / 42 | 37 / 43 | 30 / 38 | 37 / 41 | 35 / 41 |
+| stop_margin / settle_margin (own) | at least 2 | 5.2 / 32 | 4.9 / 32 | 5.3 / 32 | 4.9 / 32 | 4.8 / 32 | 4.9 / 32 |
+| level_up_delay | at most 20 ns | 2.94 ns | 3.51 ns | 4.01 ns | 4.59 ns | 2.39 ns | 3.02 ns |
+| level_down_delay | at most 10 ns | 1.44 ns | 0.75 ns | 1.10 ns | 1.36 ns | 0.80 ns | 1.14 ns |
+| slicer on / off, weak burst | at most 1000 ns | 207 / 378 ns | 227 / 392 ns | 212 / 337 ns | 226 / 318 ns | 224 / 434 ns | 217 / 396 ns |
+| slicer off, strong burst | at most 1000 ns | 871 ns | 930 ns | 787 ns | 741 ns | 996 ns | 925 ns |
+| slicer recovery | at most 1000 ns | 207 ns | 227 ns | 212 ns | 226 ns | 224 ns | 217 ns |
 
-Every row comes from the `signoff run signoff/crossings.toml` of the CI run started at 20:31
-on 2026-12-26 (CPU a crossing: oscillation 849 to 891 s, logic_waits 359 to 416 s, q_tracking
-132 to 189 s, supply 103 to 146 s). The block deck of the detector and slicer runs with vth
-15 mV, not the 25 mV that the channel benches use. The crossing ss, 85 C with bcs passives leaves supply_f0_shift open at
-9.05%, because the cells' replica reference needs 2.97 V there and vdd is 3.0 V (see the design
-failures); the row is listed in `signoff/pending`. A lower tails' share, tried on the supply
-bench alone, brought it to 2.04% but moved the Q threshold under 28 at tt and slow, and was
-not kept.
+Every row comes from the `signoff run signoff/crossings.toml -j 4` of 2026-12-27 09:32
+(extracted core, schematic blocks; CPU a crossing: oscillation 260 to 332 s, logic_waits 162
+to 183 s, q_tracking 37 to 45 s, supply 29 to 37 s). The block deck of the detector and
+slicer runs with vth 15 mV, not the 25 mV that the channel benches use. The crossing ss,
+85 C, 3.0 V with bcs passives holds the count where the logic counts: with the rail's
+480u/0.5u pass device the rail moves 2 to 3 mV between count and receive there (see the design
+failures). supply_f0_shift stays open at the two ss, 85 C crossings with bcs passives, 6.74%
+and 6.84%, because the cells' replica reference needs 2.97 V there and vdd is 3.0 V; the row
+is listed in `signoff/pending`. A lower tails' share, tried on the supply bench alone, brought
+it to 2.04% but moved the Q threshold under 28 at tt and slow, and was not kept.
 
-`make calibration-crossings` runs the calibration bench at the same five crossings. Its run of
-2026-12-26 with the count at q_code 96 (fine target 640) ended with done at every crossing
-after 446 to 470 us and put the model's calibrated f0 within 0.08 to 0.72% of 20 MHz, with
-the extracted Q at the final codes between 19.0 and 21.4 and the rejection between 18.5 and
-19.5 dB. With the count at q_code 127 the crossing ff, -40 C with wcs passives had reached
-1.85%; it now gives 0.59%.
+`make calibration-crossings` runs the calibration bench at the same six crossings. Its run of
+2026-12-27 (count at q_code 96, fine target 639) ended with done at every crossing after 446
+to 490 us and put the model's calibrated f0 within 0.12 to 0.98% of 20 MHz (0.12% at ss,
+85 C, 3.0 V with bcs passives, F code 35), with the extracted Q at the final codes between
+18.6 and 23.0 and the rejection between 18.2 and 20.2 dB.
 
 ### Mismatch
 
@@ -330,25 +332,27 @@ The logic counts at q_code 96 under the strong clamp, and the fine target correc
 by its mean shift there against the .ac peak at the backed-off code, which the oscillation
 bench prints with its sign (count_error_signed_pct). `make count-error` runs the bench at each
 corner's trimmed codes, at F codes 8 and 119 (the lowest and highest Q thresholds in the Q
-window) and on 20 mismatch seeds at slow, and writes `build/count_error.txt`. Its run of
-2026-12-26 (extracted core and schematic blocks) was stopped after 14 of the 20 seeds to free
-the machine for the CI run:
+window) and on 20 mismatch seeds at slow, and writes `build/count_error.txt`. The first three
+rows are its parts `make count-error-trim` and `make count-error-code` of 2026-12-27, with the
+rail's 480u pass device (extracted core and schematic blocks); the seeds were not run again
+since the rail changed, and their row is the run of 2026-12-26 with the 120u pass device,
+stopped after 14 of the 20 seeds to free the machine for a CI run:
 
-| runs | F codes | .ac peak (MHz) | signed count error at q_code 96 | at q_code 127 (earlier run) |
+| runs | F codes | .ac peak (MHz) | signed count error at q_code 96 | earlier runs |
 |---|---|---|---|---|
-| tt, slow, fast at the trimmed codes | 59, 55, 42 | 20.008, 20.032, 19.978 | -0.076, -0.396, +0.522% (mean +0.017%) | -0.788, -1.064, +0.503% |
-| tt, slow, fast at F code 8 | 8 | 13.996, 14.339, 15.595 | +1.675, +1.877, +1.533% | +2.118, +2.176, +2.084% |
-| tt, slow, fast at F code 119 | 119 | 26.815, 27.475, 29.549 | -1.863, -2.715, -1.160% | -3.338, -5.264, -1.657% |
-| slow, 14 of 20 seeds | 36 to 75 | 19.944 to 20.053 | -1.369 to +0.759% (mean -0.445%, sigma 0.68%) | -3.517 to +0.809% (sigma 1.19%, 20 seeds) |
+| tt, slow, fast at the trimmed codes | 59, 55, 43 | 19.963, 19.981, 20.064 | -0.376, -0.547, +0.299% (mean -0.208%) | -0.076, -0.396, +0.522% (120u pass); -0.788, -1.064, +0.503% (count at q_code 127) |
+| tt, slow, fast at F code 8 | 8 | 13.963, 14.299, 15.561 | +1.424, +1.641, +1.324% | +1.675, +1.877, +1.533% (120u pass) |
+| tt, slow, fast at F code 119 | 119 | 26.760, 27.412, 29.492 | -1.938, -2.847, -1.200% | -1.863, -2.715, -1.160% (120u pass) |
+| slow, 14 of 20 seeds (120u pass) | 36 to 75 | 19.944 to 20.053 | -1.369 to +0.759% (mean -0.445%, sigma 0.68%) | -3.517 to +0.809% (sigma 1.19%, 20 seeds, count at q_code 127) |
 
-The fine target is 640 x (1 + 0.00017) = 640 (the logic's comment gives the derivation). The
-spread about that mean still exceeds the plan's 0.7%, by up to 1.39% on the seeds, so
+The fine target is 640 x (1 - 0.00208) = 639 (the logic's comment gives the derivation). The
+spread about that mean reaches 2.64% at F code 119 at slow, beyond the plan's 0.7%, so
 count-spread stays in `signoff/pending`. The calibration bench fits the model to each seed's
-count, and on 20 seeds at tt the model's f0 now lies -0.02 to +1.08% from 20 MHz (mean
-+0.48%, sigma 0.39%), so cal_f0_model_mismatch is met (`signoff sim` of the calibration bench
-at tt with 20 samples, 2026-12-26). At q_code 127 it had reached 2.22%. The count code keeps
-37 to 63 codes above the core's threshold with the strong clamp on over the seeds (the row
-count_margin, at least 16).
+count, and on 20 seeds at tt the model's f0 lies -0.13 to +1.44% from 20 MHz (mean +0.52%,
+sigma 0.38%), so cal_f0_model_mismatch is met, with seed 8 0.06% inside it (`signoff sim` of
+the calibration bench at tt with 20 samples, 2026-12-27). The count code keeps 37 to 63 codes
+above the core's threshold with the strong clamp on over the slow seeds (the row count_margin,
+at least 16; run of 2026-12-26).
 
 With the codes loaded from reset, data stays low from done to the first burst at every corner
 (false_wake_us 0 in ook_weak and ook_strong, `signoff sim` at tt, slow and fast, 2026-12-26).
