@@ -71,7 +71,8 @@ mismatch: $(VENV)/ready
 CARRIER_DB          ?= 15
 CARRIER_CORNERS     ?= tt,slow,fast
 CROSSING_CONFIG     ?= tb/crossings_calibration.toml
-CROSSING_CORNERS    ?= ss_cold_3v6,ff_hot_3v0,ss_hot_bcs,ss_hot_bcs_3v0,ff_cold_wcs,tt_3v6_1v08
+# every corner of the crossings configuration, read from it so that the two cannot differ
+CROSSING_CORNERS    ?= $(shell python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))')
 
 .PHONY: calibration-carrier calibration-crossings
 
@@ -81,6 +82,7 @@ calibration-carrier: all
 
 # Run the calibration bench at each crossing
 calibration-crossings: all
+	@test -n "$(CROSSING_CORNERS)" || { echo "calibration-crossings: no corner read from signoff/crossings.toml"; exit 1; }
 	$(call sweep_run,calibration-crossings,calibration bench at the crossings of signoff/crossings.toml,calibration_crossings,calibration,,$(CROSSING_CONFIG),--corner $(CROSSING_CORNERS))
 
 CAL_MISMATCH_CORNER   ?= fast
