@@ -848,6 +848,8 @@ With all three, at ss, 85 C, 3.0 V with bcs passives the rail's DC loop gain is 
 31.5 dB at F codes 8 and 119, osc_count is 0.38% (signoff run of the crossings, 2026-12-27
 09:32), and the calibration ends on F code 35 with the model's f0 0.12% from 20 MHz and the
 extracted .ac peak at 20.03 MHz (``make calibration-crossings``, 2026-12-27). The rail's least
-phase margin is 73.4 degrees over tt, slow, fast and the six crossings (loops). The supply
+phase margin is 73.4 degrees over tt, slow, fast and the six crossings (loops: the CI run
+of 2026-12-27 09:56 at tt, slow and fast; at the crossings, `signoff sim` of the loops
+bench through a configuration outside the project that included the crossings, 2026-12-27). The supply
 shift of held codes at the two ss, 85 C crossings with bcs passives fell from 9.05% to 6.74%
 and is 6.84% at the new crossing; it stays open (supply_f0_shift in ``signoff/pending``).
