@@ -831,7 +831,7 @@ blocks):
    36 with the model's f0 0.20% from 20 MHz.
 2. With the gate resting 0.27 V higher at tt, the error amplifier's 2u mirror no longer
    matched its two drains, and the rail sat 2.8 mV above its reference in place of 1 mV
-   under it; that moved the .ac at F code 64 and q_code 96 by -0.6% on seed 8 at tt, and the calibration on
+   under it (slice operating points at F code 45, tt); that moved the .ac at F code 64 and q_code 96 by -0.6% on seed 8 at tt, and the calibration on
    mismatch seed 8 at tt ended at 1.60%, past the 1.5% of cal_f0_model_mismatch. The mirror
    is now 6u/1u, whose diode sits at the gate's tt voltage: the rail holds its reference
    within 1 mV at tt. Seed 8 still gave 1.54% and the slow corner 1.06%.
