@@ -545,6 +545,10 @@ f_code and q_code after done and store them if you want to use load later.
 
 ### Load
 
+The codes hold the centre frequency only near the temperature at which they were found. No
+tracking is built, so calibrate again after a change in temperature, and load stored codes only
+at about that temperature.
+
 On a rising edge of load while calibration is idle, and once at reset release with load high,
 the logic stops the core at q_code 0 for 40 cycles, applies f_load and q_load with the limiter
 off, and asserts done 32 cycles later, so you can restore stored codes at wake-up without a
@@ -555,9 +559,10 @@ calibration. load held high does nothing more.
 Once done is asserted the codes are held, the limiter is off and the signal runs from the
 input through the filter, the gain stage and the envelope detector to the slicer. data is high
 while the envelope lies more than vth above the envelope of a replica detector that sees no
-signal. Set vth to 25 mV. The slicer then releases about 4 mV lower, the mixer's noise alone
-stays below the trip at every corner, and a burst 15 dB above the output noise stays above it.
-These margins hold for the nominal slicer only. Under mismatch the trip spreads with a sigma of
+signal. Set vth to 25 mV. The slicer then releases about 4 mV lower, a burst 15 dB above the
+output noise stays above the trip, and with vth at 25 mV the mixer's noise alone can still reach
+the trip at the fast corner, so data can rise for a short time without a burst. The burst's
+margin holds for the nominal slicer only. Under mismatch the trip spreads with a sigma of
 about 11 mV, from 5 to 46 mV at vth 25 mV on 20 seeds (`make slicer-mismatch`, run of
 2026-12-25, schematic detector and slicer, not the sign-off run), so a part can trip on the
 noise or miss a weak burst. This is an open item of the design.

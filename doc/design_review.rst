@@ -461,6 +461,12 @@ way, by a second such reviewer, after the runs in the failure note on the full-Q
      - Pass 480u, mirror 6u, FINE_TARGET 639.
      - crossings; calibration-crossings
      - osc_count 0.38%, calibrated f0 0.12% there (2026-12-27).
+   * - W8
+     - The datasheet said noise alone stays below the 25 mV trip and was silent on stored codes at another temperature.
+     - minor
+     - Datasheet and README state both limits.
+     - documents
+     - Text only, no run.
    * - C5-1
      - The strong clamp adds rest damping at code 127 and could stop the full-Q oscillation.
      - serious

@@ -380,6 +380,10 @@ The SoC must keep the mixer quiet (LO off) while calibration runs. The slicer do
 oscillation detector, and a strong in-band signal during calibration would hold it high below
 the Q threshold and pull the oscillation that the logic counts. data is held low until done.
 
+The codes hold the centre frequency only near the temperature at which they were found. No
+tracking is built, so the SoC must calibrate again after a change in temperature, and load
+stored codes only at about that temperature.
+
 `make calibration-carrier` runs the calibration on the model with a steady 20 MHz carrier
 15 dB above the output noise (the weak OOK level) on the mixer. Its run of 2026-12-26 (tt,
 slow and fast, model fitted to the extracted core) predates the count at q_code 96 and was not
@@ -395,9 +399,11 @@ and before the calibration level was built it made the logic raise fail at every
 
 Set vth to 25 mV. vth sets the slicer's trip in receive only. The slicer trips when the
 envelope rises 25 mV above the no-signal envelope and releases about 4 mV lower. With the
-mixer's noise alone the envelope peaks at 13 to 19 mV, and a burst 15 dB above the output noise keeps it above 31 mV (hand-run slice
+mixer's noise alone the envelope peaked at 13 to 19 mV on those decks' noise draws, and a burst 15 dB above the output noise kept it above 31 mV (hand-run slice
 decks of 2026-12-24 at tt, slow and fast with the detector and slicer, schematic detector
 and slicer, extracted core). At 15 mV the noise alone reached the trip at the fast corner.
+With vth at 25 mV the mixer's noise alone can still reach the trip at the fast corner, so data
+can rise for a short time without a burst.
 Under mismatch the receive trip spreads far more than these margins allow: `make
 slicer-mismatch` (20 seeds at tt, slow and fast, 2026-12-25, schematic detector and slicer)
 gave a sigma of 10.7 to 11.9 mV and trips from 5.0 to 46.2 mV at vth 25 mV. The slicer is not
