@@ -464,7 +464,7 @@ way, by a second such reviewer, after the runs in the failure note on the full-Q
    * - W8
      - The datasheet said noise alone stays below the 25 mV trip and was silent on stored codes at another temperature.
      - minor
-     - Datasheet and README state both limits.
+     - Datasheet and README state both limits; noise-trip in `signoff/pending`.
      - documents
      - Text only, no run.
    * - C5-1

@@ -356,8 +356,10 @@ the calibration bench at tt with 20 samples, 2026-12-27). The count code keeps 3
 above the core's threshold with the strong clamp on over the slow seeds (the row count_margin,
 at least 16; run of 2026-12-26).
 
-With the codes loaded from reset, data stays low from done to the first burst at every corner
-(false_wake_us 0 in ook_weak and ook_strong, `signoff sim` at tt, slow and fast, 2026-12-26).
+With the codes loaded from reset, data stayed low from done to the first burst at every corner
+on the benches' one seeded noise draw (false_wake_us 0 in ook_weak and ook_strong, `signoff
+sim` at tt, slow and fast, 2026-12-26). That is one draw: at fast the noise alone can reach
+the trip (see the operating condition), and `signoff/pending` holds it (noise-trip).
 
 ### Calibration logic flow
 
